@@ -24,12 +24,14 @@ xload outp outn adc_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(en) v(ready)
+save v(outp) v(outn) v(en) v(ready) v(vcm) v(xdut.clamp)
 tran 0.1n 5u 0 0.1n
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2
 let en = v(en)
 let ready = v(ready)
-wrdata wake.txt en vdiff vcm ready
+let vref = v(vcm)
+let clamp = v(xdut.clamp)
+wrdata wake.txt en vdiff vcm ready vref clamp
 .endc
 .end
