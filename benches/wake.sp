@@ -26,11 +26,12 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(en) v(ready) v(vcm) v(xdut.clamp)
 tran 0.1n 5u 0 0.1n
+* the pin first, because the next line makes vcm a vector of its own
+let vref = v(vcm)
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2
 let en = v(en)
 let ready = v(ready)
-let vref = v(vcm)
 let clamp = v(xdut.clamp)
 wrdata wake.txt en vdiff vcm ready vref clamp
 .endc

@@ -102,3 +102,19 @@ C {lab_pin.sym} 720 870 0 1 {name=l8e lab=o2n}
 C {lab_pin.sym} 680 900 0 0 {name=l8f lab=rst_b}
 C {lab_pin.sym} 720 930 0 1 {name=l8g lab=sum2n}
 C {lab_pin.sym} 720 900 0 1 {name=l8h lab=vdd}
+T {minimum length for the on-resistance, 7.6 kOhm worst at ss cold} 135 32 0 0 0.12 0.12 {}
+T {wider than the nmos, so the gate conducts near vdd} 135 332 0 0 0.12 0.12 {}
+T {minimum length for the on-resistance, 7.6 kOhm worst at ss cold} 335 32 0 0 0.12 0.12 {}
+T {wider than the nmos, so the gate conducts near vdd} 335 332 0 0 0.12 0.12 {}
+T {minimum length for the on-resistance, 7.6 kOhm worst at ss cold} 535 32 0 0 0.12 0.12 {}
+T {wider than the nmos, so the gate conducts near vdd} 535 332 0 0 0.12 0.12 {}
+T {minimum length for the on-resistance, 7.6 kOhm worst at ss cold} 735 32 0 0 0.12 0.12 {}
+T {wider than the nmos, so the gate conducts near vdd} 735 332 0 0 0.12 0.12 {}
+T {as the clamps; the charge it injects moves an output by 0.1 mV} 135 632 0 0 0.12 0.12 {}
+T {as the clamps} 135 932 0 0 0.12 0.12 {}
+T {as the clamps; the charge it injects moves an output by 0.1 mV} 335 632 0 0 0.12 0.12 {}
+T {as the clamps} 335 932 0 0 0.12 0.12 {}
+T {as the clamps; the charge it injects moves an output by 0.1 mV} 535 632 0 0 0.12 0.12 {}
+T {as the clamps} 535 932 0 0 0.12 0.12 {}
+T {as the clamps; the charge it injects moves an output by 0.1 mV} 735 632 0 0 0.12 0.12 {}
+T {as the clamps} 735 932 0 0 0.12 0.12 {}

@@ -1,7 +1,10 @@
 """Wake-up settling after enable.
 
-wake.txt holds the real vectors en, vdiff, vcm and ready against time.
-Times are measured from t0, the first rising crossing of en through vdd/2.
+wake.txt holds the real vectors en, vdiff, vcm, ready, vref (the vcm pin) and
+clamp against time. Times are measured from t0, the first rising crossing of
+en through vdd/2. Excursions are the largest distance from --cm-target, of the
+vcm pin from t0 on and of the output common mode from the first falling
+crossing of clamp after t0.
 The settled differential value is the mean of vdiff over the last
 --final-window of the record. A settling time ends where the last excursion
 outside its band ends, and at least --final-window of record must follow it.
@@ -50,16 +53,27 @@ def measure(argv=None):
         raise MeasureError(f"ready never rises through {threshold:.6g} V after en")
 
     vdiff = record.real("vdiff")
+    vcm = record.real("vcm")
     settled = waveform.window_mean(t, vdiff, t[-1] - args.final_window, t[-1])
     t_diff = settling_time(t, vdiff, settled, args.diff_tol, t0, args.final_window, "vdiff")
-    t_cm = settling_time(t, record.real("vcm"), args.cm_target, args.cm_tol, t0,
+    t_cm = settling_time(t, vcm, args.cm_target, args.cm_tol, t0,
                          args.final_window, "vcm")
+
+    release = waveform.first_crossing(t, record.real("clamp"), threshold, "falling", after=t0)
+    if release is None:
+        raise MeasureError(f"clamp never falls through {threshold:.6g} V after en")
+    pin = abs(record.real("vref")[t >= t0] - args.cm_target)
+    output = max(abs(vcm[t >= release] - args.cm_target).max(),
+                 abs(waveform.value_at(t, vcm, release) - args.cm_target))
 
     return format_figures([
         ("t_diff_us", t_diff * 1e6),
         ("t_cm_us", t_cm * 1e6),
         ("t_ready_us", (ready - t0) * 1e6),
         ("vdiff_settled_mv", settled * 1e3),
+        ("t_release_us", (release - t0) * 1e6),
+        ("vcm_pin_excursion_mv", pin.max() * 1e3),
+        ("cm_release_excursion_mv", output * 1e3),
     ])
 
 
