@@ -59,3 +59,20 @@ records-clean:
 	rm -rf $(REC_BUILD)
 
 .DEFAULT_GOAL := $(rec_saved_goal)
+
+# crossings of the specification's ranges: the core benches at the corners of
+# records/crossings.toml, which signoff/ does not sign off
+REC_CROSSINGS := ss_n40C_1v62,ff_85C_1v62,ss_lowrc_n40C_1v62,ss_lowrc_85C_1v62,ff_highrc_n40C_1v98,ff_highrc_85C_1v98
+REC_CROSS_BENCHES := ac loop noise offset
+
+.PHONY: records-crossings
+
+records-crossings: records-netlists
+	@mkdir -p $(REC_BUILD)/crossings
+	@for bench in $(REC_CROSS_BENCHES); do \
+		out=$(REC_BUILD)/crossings/$$bench.txt; \
+		signoff sim records/crossings.toml $$bench --corner $(REC_CROSSINGS) > $$out 2>&1; \
+		grep -v '^Not a sign-off' $$out; \
+		if ! grep -q "^$$bench " $$out || grep -qi 'no value\|exited with\|error' $$out; then \
+			echo "records: a run of $$bench gave no figures, see $$out" >&2; exit 1; fi; \
+	done

@@ -25,42 +25,42 @@ C {iopin.sym} -300 120 0 0 {name=p15 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MC1N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1a lab=o1p}
 C {lab_pin.sym} 80 0 0 0 {name=l1b lab=clamp}
-C {lab_pin.sym} 120 30 0 1 {name=l1c lab=vcm}
+C {lab_pin.sym} 120 30 0 1 {name=l1c lab=vcmc}
 C {lab_pin.sym} 120 0 0 1 {name=l1d lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 300 0 0 {name=MC1P L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l1e lab=o1p}
 C {lab_pin.sym} 80 300 0 0 {name=l1f lab=clamp_b}
-C {lab_pin.sym} 120 330 0 1 {name=l1g lab=vcm}
+C {lab_pin.sym} 120 330 0 1 {name=l1g lab=vcmc}
 C {lab_pin.sym} 120 300 0 1 {name=l1h lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MC2N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l2a lab=o1n}
 C {lab_pin.sym} 280 0 0 0 {name=l2b lab=clamp}
-C {lab_pin.sym} 320 30 0 1 {name=l2c lab=vcm}
+C {lab_pin.sym} 320 30 0 1 {name=l2c lab=vcmc}
 C {lab_pin.sym} 320 0 0 1 {name=l2d lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=MC2P L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l2e lab=o1n}
 C {lab_pin.sym} 280 300 0 0 {name=l2f lab=clamp_b}
-C {lab_pin.sym} 320 330 0 1 {name=l2g lab=vcm}
+C {lab_pin.sym} 320 330 0 1 {name=l2g lab=vcmc}
 C {lab_pin.sym} 320 300 0 1 {name=l2h lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=MC3N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l3a lab=o2p}
 C {lab_pin.sym} 480 0 0 0 {name=l3b lab=clamp}
-C {lab_pin.sym} 520 30 0 1 {name=l3c lab=vcm}
+C {lab_pin.sym} 520 30 0 1 {name=l3c lab=vcmc}
 C {lab_pin.sym} 520 0 0 1 {name=l3d lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 300 0 0 {name=MC3P L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l3e lab=o2p}
 C {lab_pin.sym} 480 300 0 0 {name=l3f lab=clamp_b}
-C {lab_pin.sym} 520 330 0 1 {name=l3g lab=vcm}
+C {lab_pin.sym} 520 330 0 1 {name=l3g lab=vcmc}
 C {lab_pin.sym} 520 300 0 1 {name=l3h lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MC4N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l4a lab=o2n}
 C {lab_pin.sym} 680 0 0 0 {name=l4b lab=clamp}
-C {lab_pin.sym} 720 30 0 1 {name=l4c lab=vcm}
+C {lab_pin.sym} 720 30 0 1 {name=l4c lab=vcmc}
 C {lab_pin.sym} 720 0 0 1 {name=l4d lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 300 0 0 {name=MC4P L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l4e lab=o2n}
 C {lab_pin.sym} 680 300 0 0 {name=l4f lab=clamp_b}
-C {lab_pin.sym} 720 330 0 1 {name=l4g lab=vcm}
+C {lab_pin.sym} 720 330 0 1 {name=l4g lab=vcmc}
 C {lab_pin.sym} 720 300 0 1 {name=l4h lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 600 0 0 {name=MR1N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 570 0 1 {name=l5a lab=o1p}
@@ -118,3 +118,13 @@ T {as the clamps; the charge it injects moves an output by 0.1 mV} 535 632 0 0 0
 T {as the clamps} 535 932 0 0 0.12 0.12 {}
 T {as the clamps; the charge it injects moves an output by 0.1 mV} 735 632 0 0 0.12 0.12 {}
 T {as the clamps} 735 932 0 0 0.12 0.12 {}
+T {clamp reference, isolated from the vcm pin} 40 1180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1300 0 0 {name=RI W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 1270 0 0 {name=l90 lab=vcm}
+C {lab_pin.sym} 100 1330 0 0 {name=l91 lab=vcmc}
+C {lab_pin.sym} 80 1300 0 0 {name=l92 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=CI model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 300 1270 0 0 {name=l93 lab=vcmc}
+C {lab_pin.sym} 300 1330 0 0 {name=l94 lab=vss}
+T {50 kOhm, so charge that the bias ramp injects reaches the pin over about 0.2 us} 135 1332 0 0 0.12 0.12 {}
+T {3.6 pF holds vcmc while the clamps absorb the injected charge} 335 1332 0 0 0.12 0.12 {}
