@@ -8,13 +8,13 @@ NGSPICE ?= ngspice
 
 sweeps: $(SIZING_TABLES)
 
-$(SIZING_BUILD)/%.csv: sizing/sweep.py mellow/sizing.py
+$(SIZING_BUILD)/%.csv: sizing/sweep.py sizing/inversion.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	PDK_ROOT=$(PDK_ROOT) NGSPICE=$(NGSPICE) $(PYTHON) -m sizing.sweep --device $* --out $@
 
 ota-sizes: $(SIZING_BUILD)/ota_sizes.csv
 
-$(SIZING_BUILD)/ota_sizes.csv: $(SIZING_TABLES) mellow/sizing.py sizing/ota.py
+$(SIZING_BUILD)/ota_sizes.csv: $(SIZING_TABLES) sizing/inversion.py sizing/ota.py
 	$(PYTHON) -m sizing.ota --tables $(SIZING_BUILD) --out $@
 
 check-sizes: $(SIZING_BUILD)/ota_sizes.csv
@@ -22,7 +22,7 @@ check-sizes: $(SIZING_BUILD)/ota_sizes.csv
 	PDK_ROOT=$(PDK_ROOT) NGSPICE=$(NGSPICE) $(PYTHON) -m sizing.check --sizes $< --folder $(SIZING_BUILD)/check
 
 # fails until every sized instance in the schematics carries the code's W, L and nf
-check-schematic-sizes: $(SIZING_TABLES) mellow/sizing.py sizing/ota.py
+check-schematic-sizes: $(SIZING_TABLES) sizing/inversion.py sizing/ota.py
 	$(PYTHON) -m sizing.ota --tables $(SIZING_BUILD) --check --schematics cells/xschem
 
 test-sizing:

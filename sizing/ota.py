@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from mellow.sizing import OPTIMUM_LEVEL, fit_widths, nearest_fit, size, size_source
+from sizing.inversion import OPTIMUM_LEVEL, fit_widths, nearest_fit, size, size_source
 
 # gm1/Cc, the design's GBW at tt; the loop bench checks the margins at every corner
 GBW = 44e6

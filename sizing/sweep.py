@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mellow.sizing import KIT_MINIMUM
+from sizing.inversion import KIT_MINIMUM
 
 LENGTHS = (0.15, 0.18, 0.21, 0.25, 0.3, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 4.0, 8.0)
 

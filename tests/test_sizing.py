@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mellow import sizing
-from mellow.sizing import DeviceFit, fit_device, read_sweep, size, size_source
+from sizing import inversion as sizing
+from sizing.inversion import DeviceFit, fit_device, read_sweep, size, size_source
 from sizing import check, ota, sweep
 
 CASES = Path(__file__).parent / "cases"

@@ -1,6 +1,6 @@
 # mellow-biquad
 
-mellow-biquad is a hard-macro channel-select filter for the baseband of a low-IF receiver on SKY130. It is a fully differential second-order Butterworth low-pass at 1 MHz, built as an active-RC Tow-Thomas biquad in which the inverting stage of the classic three-amplifier loop is replaced by crossing the differential outputs of the second integrator. Two identical OTAs, folded cascodes with Miller-compensated second stages and a resistive-sense CMFB, do the work. A sequencer on sky130_fd_sc_hd cells powers the core down and wakes it in a fixed order. The OTA devices are sized by the inversion-level method of the charge-based MOSFET model, from the project's own sizing code (mellow/sizing.py, sizing/ota.py).
+mellow-biquad is a hard-macro channel-select filter for the baseband of a low-IF receiver on SKY130. It is a fully differential second-order Butterworth low-pass at 1 MHz, built as an active-RC Tow-Thomas biquad in which the inverting stage of the classic three-amplifier loop is replaced by crossing the differential outputs of the second integrator. Two identical OTAs, folded cascodes with Miller-compensated second stages and a resistive-sense CMFB, do the work. A sequencer on sky130_fd_sc_hd cells powers the core down and wakes it in a fixed order. The OTA devices are sized by the inversion-level method of the charge-based MOSFET model, from the project's own sizing code (sizing/inversion.py and sizing/ota.py).
 
 ```
            1k        R1                  R4                  outp/outn
@@ -62,8 +62,8 @@ Run the tests (the command that CI runs):
 | spice | filter_core (with filter_open, the same wiring with its loops brought out for the loop bench) and mellow_biquad, hand-written SPICE |
 | rtl | the sequencer in SystemVerilog and its Yosys script |
 | benches | ngspice testbenches, one a figure family, and the bench fixtures |
-| mellow | measurement scripts, the sizing code and the plot |
-| sizing | sweep decks and the OTA sizing table |
+| mellow | measurement scripts and the plot |
+| sizing | the inversion-level sizing method, its device sweeps and the OTA sizing table |
 | records | decks of the recorded design-review runs |
 | signoff | sign-off configuration, locked limits and the pending list |
 | doc | design review, failures, records and datasheet |
