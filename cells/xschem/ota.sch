@@ -9,7 +9,6 @@ T {cascodes, drivers, power-down pull-downs} 40 180 0 0 0.3 0.3 {}
 T {input pair, fold cascodes} 40 480 0 0 0.3 0.3 {}
 T {tail, fold sinks} 40 780 0 0 0.3 0.3 {}
 T {miller compensation, cmfb} 40 1080 0 0 0.3 0.3 {}
-T {wire-load estimates, not drawn devices} 40 1380 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=inn}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=outp}
@@ -164,24 +163,6 @@ C {lab_pin.sym} 900 1330 0 0 {name=l95 lab=vcn}
 C {lab_pin.sym} 1100 1170 0 1 {name=l96 lab=cmo}
 C {lab_pin.sym} 1100 1210 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 1100 1250 0 1 {name=l98 lab=vss}
-C {capa.sym} 100 1500 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} 100 1470 0 0 {name=l99 lab=gp}
-C {lab_pin.sym} 100 1530 0 0 {name=l100 lab=vss}
-C {capa.sym} 300 1500 0 0 {name=CW2 m=1 value=20f}
-C {lab_pin.sym} 300 1470 0 0 {name=l101 lab=gn}
-C {lab_pin.sym} 300 1530 0 0 {name=l102 lab=vss}
-C {capa.sym} 500 1500 0 0 {name=CW3 m=1 value=20f}
-C {lab_pin.sym} 500 1470 0 0 {name=l103 lab=fp}
-C {lab_pin.sym} 500 1530 0 0 {name=l104 lab=vss}
-C {capa.sym} 700 1500 0 0 {name=CW4 m=1 value=20f}
-C {lab_pin.sym} 700 1470 0 0 {name=l105 lab=fn}
-C {lab_pin.sym} 700 1530 0 0 {name=l106 lab=vss}
-C {capa.sym} 900 1500 0 0 {name=CW5 m=1 value=50f}
-C {lab_pin.sym} 900 1470 0 0 {name=l107 lab=outp}
-C {lab_pin.sym} 900 1530 0 0 {name=l108 lab=vss}
-C {capa.sym} 1100 1500 0 0 {name=CW6 m=1 value=50f}
-C {lab_pin.sym} 1100 1470 0 0 {name=l109 lab=outn}
-C {lab_pin.sym} 1100 1530 0 0 {name=l110 lab=vss}
 T {i_d 44, strong inversion, long gate for low gm and mismatch} 135 32 0 0 0.12 0.12 {}
 T {i_d 44, strong inversion, long gate for low gm and mismatch} 335 32 0 0 0.12 0.12 {}
 T {i_d 44, i_d and L of the fold sources} 535 32 0 0 0.12 0.12 {}
