@@ -8,10 +8,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlists test tone signoff clean plots
 
-all: netlists seq ota-sizes
+all: netlists seq ota-sizes layout
 
 include mk/sizing.mk
 include mk/sequencer.mk
+include mk/layout.mk
 include mk/records.mk
 
 netlists: $(NETLISTS)

@@ -22,9 +22,9 @@ def main():
     if os.path.isfile(layers):
         view.load_layer_props(layers)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(1, int(args.width * box.height() / box.width()))
+    box = view.active_cellview().cell.dbbox().enlarged(2.0)
+    view.zoom_box(box)
+    height = max(1, round(args.width * box.height() / box.width()))
     view.save_image(args.png, args.width, height)
     return 0
 
