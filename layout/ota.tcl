@@ -230,8 +230,10 @@ proc build_slot {item side} {
         if {"$item:$term" in $through} {set channels {upper lower}}
         lappend terms [list $term $net $channels]
     }
+    set down [llength [lsearch -all -index 2 -exact $terms lower]]
+    set need [expr {1.6 * max([llength $terms] - $down, $down) + 0.6}]
     return [dict create name $item side $side insts $insts diff $diff contact $contact terms $terms \
-                devwidth $width width [expr {max($width, 1.6 * [llength $terms] + 0.6)}]]
+                devwidth $width width [expr {max($width, $need)}]]
 }
 
 # a row placed symmetrically about x = 0, mirror slots made equally wide
@@ -332,7 +334,26 @@ proc settle {slots} {
 set pslots [settle $pslots]
 set nslots [settle $nslots]
 
-# stub columns: the left half spreads its stubs over its slot, the right half mirrors it
+# stub columns: the left half spreads its stubs over its slot, the right half mirrors it;
+# stubs into the lower channel alone take the columns between
+proc grid {slot parity} {
+    set grid {}
+    for {set k [expr {int(ceil(([dict get $slot xl] + 0.3 - $parity) / 1.6))}]} \
+        {1.6 * $k + $parity <= [dict get $slot xr] - 0.3} {incr k} {
+        lappend grid [expr {1.6 * $k + $parity}]
+    }
+    return $grid
+}
+
+proc spread {grid count name} {
+    if {[llength $grid] < $count} {error "$name: no room for $count stubs"}
+    set cols {}
+    for {set j 0} {$j < $count} {incr j} {
+        lappend cols [lindex $grid [expr {int(($j + 0.5) * [llength $grid] / $count)}]]
+    }
+    return $cols
+}
+
 proc columns {slots parity} {
     set n [llength $slots]
     set result {}
@@ -348,16 +369,17 @@ proc columns {slots parity} {
             set cols [lreverse [lmap c [dict get $partner cols] {expr {-$c}}]]
             dict set slot terms [lreverse $terms]
         } else {
-            set grid {}
-            for {set k [expr {int(ceil(([dict get $slot xl] + 0.3 - $parity) / 1.6))}]} \
-                {1.6 * $k + $parity <= [dict get $slot xr] - 0.3} {incr k} {
-                lappend grid [expr {1.6 * $k + $parity}]
-            }
-            set m [llength $terms]
-            if {[llength $grid] < $m} {error "[dict get $slot name]: no room for $m stubs"}
+            set down [lsearch -all -index 2 -exact $terms lower]
+            set main [spread [grid $slot $parity] [expr {[llength $terms] - [llength $down]}] [dict get $slot name]]
+            set between [spread [grid $slot [expr {fmod($parity + 0.8, 1.6)}]] [llength $down] [dict get $slot name]]
             set cols {}
-            for {set j 0} {$j < $m} {incr j} {
-                lappend cols [lindex $grid [expr {int(($j + 0.5) * [llength $grid] / $m)}]]
+            for {set j 0} {$j < [llength $terms]} {incr j} {
+                if {$j in $down} {
+                    set between [lassign $between col]
+                } else {
+                    set main [lassign $main col]
+                }
+                lappend cols $col
             }
         }
         dict set slot cols $cols

@@ -65,5 +65,6 @@ Run the tests (the command that CI runs):
 | mellow | measurement scripts, the sizing code and the plot |
 | sizing | sweep decks and the OTA sizing table |
 | records | decks of the recorded design-review runs |
+| layout | the Magic script that draws the ota with its cmfb (`make layout`), and the script that renders doc/ota_layout.png (`make layout-png`) |
 | signoff | sign-off configuration, locked limits and the pending list |
 | doc | design review, failures, records and datasheet |
