@@ -15,6 +15,12 @@ xload outp outn adc_load
 .control
 op
 let vos_out_mv = (v(outp)-v(outn))*1e3
+
+* output common mode of each ota against the 0.9 V that the adc expects
+let cm1_mv = abs((v(xdut.o1p)+v(xdut.o1n))/2-0.9)*1e3
+let cm2_mv = abs((v(outp)+v(outn))/2-0.9)*1e3
+let cm_error_mv = (cm1_mv+cm2_mv+abs(cm1_mv-cm2_mv))/2
 echo "vos_out_mv = $&vos_out_mv"
+echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end
