@@ -20,7 +20,7 @@ C {iopin.sym} -300 -90 0 0 {name=p8 lab=vbp}
 C {iopin.sym} -300 -60 0 0 {name=p9 lab=vbcm}
 C {iopin.sym} -300 -30 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 0 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MS0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MS0 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=pd_b}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vbn}
@@ -145,3 +145,4 @@ C {lab_pin.sym} 720 1170 0 1 {name=l99 lab=vbcm}
 C {lab_pin.sym} 680 1200 0 0 {name=l100 lab=vcn}
 C {lab_pin.sym} 720 1230 0 1 {name=l101 lab=n5}
 C {lab_pin.sym} 720 1200 0 1 {name=l102 lab=vss}
+T {lvt, passes ibias with vbn near 0.75 V at ss and -40 C} 135 32 0 0 0.12 0.12 {}
