@@ -14,11 +14,11 @@ C {iopin.sym} -300 -180 0 0 {name=p5 lab=vcn}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=cmo}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -90 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 0 0 0 {name=R1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 0 0 0 {name=R1 W=0.35 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=vs}
 C {lab_pin.sym} 80 0 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 0 0 0 {name=R2 W=0.35 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l4 lab=outn}
 C {lab_pin.sym} 300 30 0 0 {name=l5 lab=vs}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vss}
