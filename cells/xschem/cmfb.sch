@@ -79,6 +79,8 @@ T {i_d 55, a copy of M5 into cmo} 535 632 0 0 0.12 0.12 {}
 T {i_d 19, holds nd at the sink drain voltage} 735 632 0 0 0.12 0.12 {}
 T {i_d 19, W sets the sinks to the fold current at a balanced pair} 735 932 0 0 0.12 0.12 {}
 T {i_d 3.5, matched to M1} 335 332 0 0 0.12 0.12 {}
-T {2.3 MOhm each, the lag's resistance} 135 -28 0 0 0.12 0.12 {}
-T {lag zero near 0.3 MHz} 535 -28 0 0 0.12 0.12 {}
-T {lag pole, CM gain falls 3.5 times above it} 935 -28 0 0 0.12 0.12 {}
+T {400 kOhm each, with C3 the lag pole near 0.45 MHz} 135 -28 0 0 0.12 0.12 {}
+T {with R1 the lag zero near 1.3 MHz} 535 -28 0 0 0.12 0.12 {}
+T {common-mode gain falls 3 times between the lag pole and zero} 935 -28 0 0 0.12 0.12 {}
+T {as R1} 335 -28 0 0 0.12 0.12 {}
+T {as C1} 735 -28 0 0 0.12 0.12 {}
