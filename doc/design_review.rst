@@ -15,8 +15,8 @@ The plan was reviewed against the specification and the locked limits before any
    * - R1
      - Finite GBW lowers the loaded w0 by about 4%, so a filter centred on its RC value misses 0.75 MHz at the slow corner
      - blocks f3db
-     - Resistors centre the loaded filter at 0.95 MHz at tt, integrator resistors are 0.69 um wide, C1 and C2 are 70.56 um plates
-     - ac bench at tt, ss and ff in CI. The crossings of passive and transistor corners are not run yet and come with the corner closure.
+     - Resistors centre the loaded filter near 0.955 MHz at tt, integrator resistors are 0.35 um wide, C1 and C2 are 70.56 um plates (see C1)
+     - ac bench at tt, ss and ff in CI, each at -40, 25 and 85 C. The crossings are recorded by ``make -f mk/records.mk records-crossings`` (doc/records.rst), where those of passives against transistors miss and are listed.
    * - R2
      - The cmfb sits inside the ota, so a probe at the ota pins sees no common-mode crossover
      - blocks pm_cm
@@ -77,3 +77,73 @@ The plan was reviewed against the specification and the locked limits before any
      - blocks two rows as checks
      - cm_error_mv is an absolute value, printed only when the settled differential output also matches the 200 mV input within 10 mV. hd3_error_db must be the magnitude of model minus transistor HD3
      - startup measurement tests with errors of both signs and a stuck differential output. The model is not built yet, and its pending row carries the rule.
+
+Review of the first landing
+---------------------------
+
+The landed filter was run again and its waveforms were read, which found the cases C1 to C7. The plan of the repair was then read by one reviewer, who found P1 to P4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the f3db row at -40, 25 and 85 C the ac bench gave 0.739 MHz at ss with the passives high at 85 C and 1.281 MHz at ff with them low at -40 C
+     - blocks f3db
+     - Integrator resistors of 0.35 um, R1, R3 and R4 in eight segments whose ends do not drift, R2 in one strip, so Q rises with heat where f0 falls (doc/failures.rst)
+     - ac bench at the nine points in CI. Crossings recorded in doc/records.rst.
+   * - C2
+     - The output stages overpowered the wake clamps, drove the outputs to 1.4 V and then to the low state of R5, and pulled the vcm pin with them
+     - blocks wake as a check
+     - Header pmos on the loads and pull-downs on the driver gates keep the output stage off while clamp is high, and the clamps reach the vcm pin through 50 kOhm with 3.6 pF on their side
+     - wake bench in CI with the rows wake_vcm_pin (10 mV) and wake_release (800 mV, which an output common mode in the low state would exceed)
+   * - C3
+     - The core benches' operating points converge only through gmin stepping, source stepping or the transient fallback
+     - costs run time, hides weak states
+     - The ibias pass switch is now lvt and twice as wide, which removed a starved reference at ss and -40 C. Plain Newton still fails at every corner, and no .nodeset with a written reason converged at all nine points, so the case stays open.
+     - Open, listed in signoff/pending as op_newton
+   * - C4
+     - The schematics used the generic res_high_po where the layout extracts the fixed-width devices
+     - LVS and simulation differ
+     - Every res_high_po of 0.35 or 1.41 um is the fixed-width device. In this kit's ngspice models the fixed-width devices call the generic model, whose voltage coefficient is commented out, so no HD3 figure includes poly nonlinearity.
+     - LVS of the drawn ota in CI (signoff/ota.toml)
+   * - C5
+     - The output common mode had a sigma of 10.3 mV over the 30 seeds at tt, and 3.5 mV of systematic error
+     - blocks wake and startup under mismatch
+     - The error amplifier's pair runs at gm/ID near 20 with 190 um2 per device, the pmos mirror is 1:1, and a lag in the sense network holds the common-mode crossover near 9 MHz
+     - offset bench in CI with the row offset_cm, every one of 30 seeds within 10 mV
+   * - C6
+     - bias, rcnet and wake carried no reason beside each size
+     - minor
+     - Every device of the three cells has its reason beside it
+     - the schematics
+   * - C7
+     - The sizing method lived in two folders
+     - minor
+     - sizing/inversion.py holds the method beside the sweeps and the OTA table
+     - ``make test``
+   * - P1
+     - A circuit fault patched into ota.sch changes nothing once the ota has its layout key
+     - blocks a fault as a check
+     - The circuit fault is in rcnet, which is not drawn, and aims at f3db, a row that passes
+     - the fault rcnet_c2_decimal in signoff/mellow_biquad.toml
+   * - P2
+     - Holding only the drivers off lets the loads push about 200 uA per output through the clamps into vcm
+     - blocks the C2 repair
+     - The loads' headers switch off with the drivers
+     - wake bench in CI
+   * - P3
+     - A crossing added as a corner of the signed-off configuration puts every locked row on it
+     - costs CI time, blocks f3db for good
+     - Crossings run from records/crossings.toml, outside signoff/, and fast and hot at 1.62 V joins CI as a row at that corner
+     - ``make -f mk/records.mk records-crossings``
+   * - P4
+     - The extracted OTA, the drawn-block configuration and the faults take CI past 30 minutes while every macro deck holds a 0.1 ns step
+     - costs CI time
+     - Cheaper macro decks, and the two configurations run side by side in .ci/run
+     - the CI log's time, in README.md
