@@ -146,3 +146,24 @@ C {lab_pin.sym} 680 1200 0 0 {name=l100 lab=vcn}
 C {lab_pin.sym} 720 1230 0 1 {name=l101 lab=n5}
 C {lab_pin.sym} 720 1200 0 1 {name=l102 lab=vss}
 T {lvt, passes ibias with vbn near 0.75 V at ss and -40 C} 135 32 0 0 0.12 0.12 {}
+T {cascode, holds MN1 at the drain voltage of its copies} 335 32 0 0 0.12 0.12 {}
+T {i_d 8, one unit of the ota tail, long for matching} 535 32 0 0 0.12 0.12 {}
+T {one unit, 10 uA into the vcp diode} 735 32 0 0 0.12 0.12 {}
+T {four units, 40 uA into the vbp reference} 935 32 0 0 0.12 0.12 {}
+T {lvt diode at 10 uA, a large Vsg puts vcp below the fold sources} 135 332 0 0 0.12 0.12 {}
+T {i_d and L of the fold sources and loads at 40 uA} 335 332 0 0 0.12 0.12 {}
+T {cascode, holds MP1 at the drain voltage of its copies} 535 332 0 0 0.12 0.12 {}
+T {copy of MP3, 10 uA into the vcn diode} 735 332 0 0 0.12 0.12 {}
+T {long diode at 10 uA, a large Vgs sets vcn for the nmos cascodes} 135 632 0 0 0.12 0.12 {}
+T {a quarter of MP1, 10 uA for vbcm} 335 632 0 0 0.12 0.12 {}
+T {cascode, as MP1C} 535 632 0 0 0.12 0.12 {}
+T {i_d and L of the cmfb tail at 10 uA} 735 632 0 0 0.12 0.12 {}
+T {switch, closed in BIAS only} 135 932 0 0 0.12 0.12 {}
+T {eight units, 80 uA pull vbp to its level in BIAS} 335 932 0 0 0.12 0.12 {}
+T {pulls vbn off in power-down} 535 932 0 0 0.12 0.12 {}
+T {pulls vcn off in power-down} 735 932 0 0 0.12 0.12 {}
+T {pulls vbcm off in power-down} 935 932 0 0 0.12 0.12 {}
+T {pulls vbp off in power-down} 135 1232 0 0 0.12 0.12 {}
+T {pulls vcp off in power-down} 335 1232 0 0 0.12 0.12 {}
+T {cascode, holds MN2 at the drain voltage of its copies} 535 1232 0 0 0.12 0.12 {}
+T {cascode, holds MN5 at the cmfb tail drain voltage} 735 1232 0 0 0.12 0.12 {}
