@@ -50,7 +50,7 @@ C {lab_pin.sym} 120 270 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 80 300 0 0 {name=l22 lab=vcp}
 C {lab_pin.sym} 120 330 0 1 {name=l23 lab=vcp}
 C {lab_pin.sym} 120 300 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MP1 L=2 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MP1 L=3 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 280 300 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 320 330 0 1 {name=l27 lab=p1}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 120 570 0 1 {name=l41 lab=vcn}
 C {lab_pin.sym} 80 600 0 0 {name=l42 lab=vcn}
 C {lab_pin.sym} 120 630 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 120 600 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP4 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP4 L=3 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 280 600 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 320 630 0 1 {name=l47 lab=p4}
@@ -151,7 +151,7 @@ T {i_d 8, one unit of the ota tail, long for matching} 535 32 0 0 0.12 0.12 {}
 T {one unit, 10 uA into the vcp diode} 735 32 0 0 0.12 0.12 {}
 T {four units, 40 uA into the vbp reference} 935 32 0 0 0.12 0.12 {}
 T {lvt diode at 10 uA, a large Vsg puts vcp below the fold sources} 135 332 0 0 0.12 0.12 {}
-T {i_d and L of the fold sources and loads at 40 uA} 335 332 0 0 0.12 0.12 {}
+T {i_d and L of the fold sources at 40 uA} 335 332 0 0 0.12 0.12 {}
 T {cascode, holds MP1 at the drain voltage of its copies} 535 332 0 0 0.12 0.12 {}
 T {copy of MP3, 10 uA into the vcn diode} 735 332 0 0 0.12 0.12 {}
 T {long diode at 10 uA, a large Vgs sets vcn for the nmos cascodes} 135 632 0 0 0.12 0.12 {}
