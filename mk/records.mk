@@ -71,8 +71,23 @@ records-crossings: records-netlists
 	@mkdir -p $(REC_BUILD)/crossings
 	@for bench in $(REC_CROSS_BENCHES); do \
 		out=$(REC_BUILD)/crossings/$$bench.txt; \
-		signoff sim records/crossings.toml $$bench --corner $(REC_CROSSINGS) > $$out 2>&1; \
+		signoff sim records/crossings.toml $$bench --corner $(REC_CROSSINGS) --out $(REC_BUILD)/crossings/$$bench > $$out 2>&1; \
 		grep -v '^Not a sign-off' $$out; \
 		if ! grep -q "^$$bench " $$out || grep -qi 'no value\|exited with\|error' $$out; then \
+			echo "records: a run of $$bench gave no figures, see $$out" >&2; exit 1; fi; \
+	done
+
+# fixed-seed mismatch of f3db, both margins and the wake's common-mode settling at tt
+REC_MISMATCH_BENCHES := ac loop wake
+
+.PHONY: records-mismatch
+
+records-mismatch: records-netlists
+	@mkdir -p $(REC_BUILD)/mismatch
+	@for bench in $(REC_MISMATCH_BENCHES); do \
+		out=$(REC_BUILD)/mismatch/$$bench.txt; \
+		signoff sim records/mismatch.toml $$bench --corner tt --samples 30 --out $(REC_BUILD)/mismatch/$$bench > $$out 2>&1; \
+		grep '^row' $$out; \
+		if ! grep -q "^row .*mismatch" $$out || grep -qi 'no value\|exited with\|error' $$out; then \
 			echo "records: a run of $$bench gave no figures, see $$out" >&2; exit 1; fi; \
 	done
