@@ -25,13 +25,13 @@ set sizes {
     M8B  nfet_01v8     1     0.15 1 1
     M0   nfet_01v8     47.6  2    2 2
     M9   nfet_01v8     1     0.15 1 1
-    CM1  nfet_01v8_lvt 2.5   1    1 2
-    CM2  nfet_01v8_lvt 2.5   1    1 2
-    CM3  nfet_01v8     63.2  2    4 2
-    CM4  pfet_01v8_lvt 4     1    1 2
-    CM5  pfet_01v8_lvt 4     1    1 2
-    CM6  pfet_01v8_lvt 8     1    1 2
-    CM7  nfet_01v8     12.8  2    1 2
+    CM1  nfet_01v8_lvt 96    1.5  3 2
+    CM2  nfet_01v8_lvt 96    1.5  3 2
+    CM3  nfet_01v8     126.4 2    4 2
+    CM4  pfet_01v8_lvt 32    1.5  1 2
+    CM5  pfet_01v8_lvt 32    1.5  1 2
+    CM6  pfet_01v8_lvt 32    1.5  1 2
+    CM7  nfet_01v8     13.7  2    1 2
     CM8  nfet_01v8     4     0.5  1 1
 }
 
@@ -39,12 +39,13 @@ set sizes {
 set passives {
     RZA res_high_po_1p41 1.41 3.1 1
     RZB res_high_po_1p41 1.41 3.1 1
-    RS1 res_high_po_0p35 0.35 50  2
-    RS2 res_high_po_0p35 0.35 50  2
+    RS1 res_high_po_0p35 0.35 400 20
+    RS2 res_high_po_0p35 0.35 400 20
     CCA cap_mim_m3_1     18   18   {2 2}
     CCB cap_mim_m3_1     18   18   {2 2}
-    CS1 cap_mim_m3_1     10   10   {1 1}
-    CS2 cap_mim_m3_1     10   10   {1 1}
+    CS1 cap_mim_m3_1     12   12   {1 1}
+    CS2 cap_mim_m3_1     12   12   {1 1}
+    CS3 cap_mim_m3_1     24   24   {1 1}
 }
 
 # transistor drain, gate and source; resistor top and bottom; capacitor top and bottom plate
@@ -70,14 +71,16 @@ set nets {
     RS1 {outp vs}       RS2 {outn vs}
     CCA {zp outp}       CCB {zn outn}
     CS1 {vs outp}       CS2 {vs outn}
+    CS3 {vs vss}
 }
 
 # rows from left to right, each the mirror image of itself about x = 0; F is a substrate fence,
-# DI and DC the dummies of the input pair and of the cmfb pair, and :4 puts four gencells in one slot
-set prow {MHA:4 M10A M3A M2A M2B M7A M7B CM6 CM4 CM5 CM4 CM5 CM6 M7A M7B M2A M2B M3B M10B MHB:4}
+# DI and DC the dummies of the input pair and of the cmfb pair, :4 puts four gencells in one
+# slot, and a slash stacks passives in one column from the top
+set prow {MHA:4 M10A M3A M2A M2B M7A M7B CM4 CM5 CM6 CM6 CM5 CM4 M7A M7B M2A M2B M3B M10B MHB:4}
 set nrow {M8A M6A M4A M9 M5A M5B M0 CM3 CM7 F DI M1A M1B F DC CM1 CM2
           CM2 CM1 DC F M1B M1A DI F CM7 CM3 M0 M5A M5B CM8 M4B M6B M8B}
-set crow {CCA RZA RS1 CS1 CS2 RS2 RZB CCB}
+set crow {CCA RZA CS1/RS1 CS3 CS2/RS2 RZB CCB}
 
 # n-row terminals that leave downwards into the lower channel, or both ways
 set lower {CM1:g CM2:g}
@@ -289,6 +292,9 @@ foreach {channel entries} [list upper $upper_tracks lower $lower_tracks] {
     }
 }
 
+# capacitor plates on vss rise to the rail of the substrate ring above the lower channel
+set track(lower,vss) $nring_bot
+
 # gencells into their slots; strips, fingers and the gate contact row from the extents
 proc settle {slots} {
     global dev ndt
@@ -484,18 +490,32 @@ foreach net {vdd vss} y [list $pring_top $nring_bot] {
     label $net c m2
 }
 
+# each passive gencell is made on first use, so that a column can be sized before placing
+proc passive_cell {name} {
+    set inst [string tolower $name]
+    if {![info exists ::made($name)]} {
+        lassign $::passive($name) model w l shape
+        if {[string match cap* $model]} {
+            lassign $shape nx ny
+            gencell $model $inst w $w l $l nx $nx ny $ny
+        } else {
+            gencell $model $inst w $w l [expr {$l / $shape}] nx $shape guard 0
+        }
+        set ::made($name) 1
+    }
+    lassign [bounds $inst] x0 y0 x1 y1
+    return [list $inst [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
 # a capacitor array: its plates are w + 1.86 wide, the top plate strip over the middle of
 # each capacitor and the bottom plate strip at the far edge; both rise on metal4 to where
 # metal3 clears the capacitor by capm.11
-proc capacitor {name xl flip} {
+proc capacitor {name xl flip top} {
     lassign $::passive($name) model w l shape
-    lassign [dict get $::nets $name] top bottom
+    lassign [dict get $::nets $name] top_net bottom_net
     lassign $shape nx ny
-    set inst [string tolower $name]
-    gencell $model $inst w $w l $l nx $nx ny $ny
-    lassign [bounds $inst] x0 y0 x1 y1
-    set width [expr {$x1 - $x0}]
-    place $inst [expr {$flip ? $xl - $width : $xl}] [expr {$::crow_top - 2.5 - ($y1 - $y0)}]
+    lassign [passive_cell $name] inst width height
+    place $inst [expr {$flip ? $xl - $width : $xl}] [expr {$top - $height}]
     if {$flip} {select cell $inst; sideways; select clear}
     lassign [bounds $inst] x0 y0 x1 y1
     set plate_top [expr {$nx * $ny > 1 ? $y1 - 0.6 : $y1}]
@@ -504,65 +524,123 @@ proc capacitor {name xl flip} {
     set y [expr {$plate_top + 1.5}]
     for {set k 0} {$k < $nx} {incr k} {
         set left [expr {$k * ($plate + $space)}]
-        foreach net [list $top $bottom] dx [list [expr {$left + 0.2 + $w / 2.0}] [expr {$left + $plate - 0.26}]] {
+        foreach net [list $top_net $bottom_net] dx [list [expr {$left + 0.2 + $w / 2.0}] [expr {$left + $plate - 0.26}]] {
             set x [expr {$flip ? $x1 - $dx : $x0 + $dx}]
             rect m4 [expr {$x - 0.24}] [expr {$plate_top - 1.0}] [expr {$x + 0.24}] [expr {$y + 0.2}]
             stub $x [up_to_m3 m4 $x $y 1] $net lower
+            if {$net eq "vss"} {via2 $x $::track(lower,vss)}
         }
     }
     return [expr {$flip ? $x0 : $x1}]
 }
 
-# a resistor in series segments joined at the bottom; one segment takes its bottom end up
-# beside itself
-proc resistor {name xl flip} {
+# a resistor in series segments: one gencell of strips joined on metal1 at the bottom and the
+# top in turn, both ends out at the top; a single segment takes its bottom end up beside itself.
+# Ends closer than clear to the centre step out on metal2 to pass a capacitor above (capm.2b).
+proc resistor {name xl flip top {clear 0}} {
     lassign $::passive($name) model w l segments
     lassign [dict get $::nets $name] first second
     set s [expr {$flip ? -1 : 1}]
     set length [expr {$l / $segments}]
-    set x [expr {$xl + $s * 0.8}]
+    lassign [passive_cell $name] inst width height
+    set xc [expr {$xl + $s * (0.8 + max($width, 0.6) / 2.0)}]
+    place $inst [expr {$xc - $width / 2.0}] [expr {$top - $height}]
+    lassign [bounds $inst] x0 y0 x1 y1
+    set step [expr {$segments > 1 ? ($width - $w) / ($segments - 1) : 0}]
     set xs {}
-    for {set k 1} {$k <= $segments} {incr k} {
-        set inst [string tolower $name]_$k
-        gencell $model $inst w $w l $length guard 0
-        lassign [bounds $inst] x0 y0 x1 y1
-        set half [expr {max(($x1 - $x0) / 2.0, 0.3)}]
-        set xc [expr {$x + $s * $half}]
-        place $inst [expr {$xc - ($x1 - $x0) / 2.0}] [expr {$::crow_top - 2.0 - ($y1 - $y0)}]
-        lassign [bounds $inst] x0 y0 x1 y1
-        lappend xs $xc
-        set x [expr {$xc + $s * ($half + 1.2)}]
+    for {set k 0} {$k < $segments} {incr k} {
+        lappend xs [expr {$xc + $s * ($k - ($segments - 1) / 2.0) * $step}]
     }
+
     # the contact heads are 2.1 um long and start at the ends of the body
     set yc [expr {($y0 + $y1) / 2.0}]
-    set top [expr {$yc + $length / 2.0 + 1.0}]
-    set bottom [expr {$yc - $length / 2.0 - 1.0}]
+    set head_top [expr {$yc + $length / 2.0 + 1.0}]
+    set head_bottom [expr {$yc - $length / 2.0 - 1.0}]
     set first_x [lindex $xs 0]
-    stub $first_x [up_to_m3 m1 $first_x $top 1] $first lower
     if {$segments == 1} {
+        stub $first_x [up_to_m3 m1 $first_x $head_top 1] $first lower
         set x [expr {$first_x + $s * 1.0}]
-        via1 $first_x $bottom
-        rect m2 [expr {$first_x - 0.2 * $s}] [expr {$bottom - 0.2}] [expr {$x + 0.2 * $s}] [expr {$bottom + 0.2}]
-        via2 $x $bottom
-        stub $x $bottom $second lower
+        via1 $first_x $head_bottom
+        rect m2 [expr {$first_x - 0.2 * $s}] [expr {$head_bottom - 0.2}] [expr {$x + 0.2 * $s}] [expr {$head_bottom + 0.2}]
+        via2 $x $head_bottom
+        stub $x $head_bottom $second lower
         return [expr {$x + $s * 0.6}]
     }
-    set last_x [lindex $xs end]
-    rect m1 [expr {$first_x - 0.15 * $s}] [expr {$bottom - 0.15}] [expr {$last_x + 0.15 * $s}] [expr {$bottom + 0.15}]
-    stub $last_x [up_to_m3 m1 $last_x $top 1] $second lower
-    return [expr {$last_x + $s * 0.6}]
+    if {$segments % 2} {error "$name: an odd count of segments ends at the bottom"}
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set y [expr {$k % 2 ? $head_top : $head_bottom}]
+        lassign [lsort -real [lrange $xs $k $k+1]] xa xb
+        rect m1 [expr {$xa - 0.125}] [expr {$y - 0.15}] [expr {$xb + 0.125}] [expr {$y + 0.15}]
+    }
+    foreach x [list $first_x [lindex $xs end]] net [list $first $second] {
+        set out [expr {$x > $xc ? max($x, $xc + $clear) : min($x, $xc - $clear)}]
+        if {$out == $x} {
+            stub $x [up_to_m3 m1 $x $head_top 1] $net lower
+            continue
+        }
+        via1 $x $head_top
+        rect m2 [expr {min($x, $out) - 0.2}] [expr {$head_top - 0.2}] [expr {max($x, $out) + 0.2}] [expr {$head_top + 0.2}]
+        via2 $out $head_top
+        stub $out $head_top $net lower
+    }
+    return [expr {$out + $s * 0.6}]
 }
 
-# passives from both ends inwards, the right half mirrored
-set half [expr {[llength $crow] / 2}]
-foreach {names x flip step} [list [lrange $crow 0 $half-1] -$xmax 0 2.0 \
-                                  [lreverse [lrange $crow $half end]] $xmax 1 -2.0] {
+proc passive {name xl flip top {clear 0}} {
+    if {[string match cap* [lindex $::passive($name) 0]]} {
+        return [capacitor $name $xl $flip [expr {$top - 0.5}]]
+    }
+    return [resistor $name $xl $flip $top $clear]
+}
+
+# a column of passives stacked from the top and centred on each other; the leads of a
+# resistor rise past the capacitor above it, 1.25 um clear of its bottom plate
+proc column {names xl flip} {
+    if {[llength $names] == 1} {return [passive $names $xl $flip [expr {$::crow_top - 2.0}]]}
+    set s [expr {$flip ? -1 : 1}]
+    set width 0
+    set clear 0
     foreach name $names {
-        if {[string match cap* [lindex $passive($name) 0]]} {
-            set x [expr {[capacitor $name $x $flip] + $step}]
+        lassign [passive_cell $name] inst w h
+        if {[string match cap* [lindex $::passive($name) 0]]} {
+            set clear [expr {max($clear, $w / 2.0 + 1.45)}]
+            set width [expr {max($width, 2.0 * $clear + 1.2)}]
         } else {
-            set x [expr {[resistor $name $x $flip] + $step}]
+            set width [expr {max($width, $w + 1.6)}]
         }
+    }
+    set centre [expr {$xl + $s * $width / 2.0}]
+    set top [expr {$::crow_top - 2.0}]
+    foreach name $names {
+        lassign [passive_cell $name] inst w h
+        if {[string match cap* [lindex $::passive($name) 0]]} {
+            passive $name [expr {$centre - $s * $w / 2.0}] $flip $top
+            set top [expr {$top - 0.5 - $h - 1.5}]
+        } else {
+            passive $name [expr {$centre - $s * ($w / 2.0 + 0.8)}] $flip $top $clear
+            set top [expr {$top - $h - 1.5}]
+        }
+    }
+    return [expr {$xl + $s * $width}]
+}
+
+# passives from both ends inwards, the right half mirrored; an odd one out is a capacitor
+# centred on x = 0, placed first so that the others can be checked against it
+set half [expr {[llength $crow] / 2}]
+set odd [expr {[llength $crow] % 2}]
+set middle {}
+if {$odd} {
+    set name [lindex $crow $half]
+    if {![string match cap* [lindex $passive($name) 0]]} {error "$name: only a capacitor can sit in the middle"}
+    lassign [passive_cell $name] inst width height
+    passive $name [expr {-$width / 2.0}] 0 [expr {$crow_top - 2.0}]
+    set middle [list [expr {-$width / 2.0}] [expr {$width / 2.0}]]
+}
+foreach {columns x flip step} [list [lrange $crow 0 $half-1] -$xmax 0 2.0 \
+                                    [lreverse [lrange $crow $half+$odd end]] $xmax 1 -2.0] {
+    foreach names $columns {set x [expr {[column [split $names /] $x $flip] + $step}]}
+    if {$middle ne "" && ($flip ? $x < [lindex $middle 1] : $x > [lindex $middle 0])} {
+        error "passives overlap the middle one by [expr {abs($x - [lindex $middle $flip])}] um"
     }
 }
 
