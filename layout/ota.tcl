@@ -5,8 +5,8 @@
 set sizes {
     M1A  nfet_01v8_lvt 166.4 0.8  8 2
     M1B  nfet_01v8_lvt 166.4 0.8  8 2
-    M2A  pfet_01v8     144   2    4 2
-    M2B  pfet_01v8     144   2    4 2
+    M2A  pfet_01v8     214.8 3    6 2
+    M2B  pfet_01v8     214.8 3    6 2
     M7A  pfet_01v8     291.2 2    8 2
     M7B  pfet_01v8     291.2 2    8 2
     M3A  pfet_01v8_lvt 20    0.5  2 1

@@ -42,7 +42,7 @@ DESIGN = [
         reason="gm1 sets GBW through Cc; the gate area is set by offset and flicker noise"),
     Row("tail", "ota", ("M0",), "nfet_01v8", 60e-6, 169, 4, level=8.2,
         reason="6 units of the vbn reference"),
-    Row("fold sources", "ota", ("M2A", "M2B"), "pfet_01v8", 89.5e-6, 590, 8, level=44,
+    Row("fold sources", "ota", ("M2A", "M2B"), "pfet_01v8", 89.5e-6, 590, 12, level=44,
         reason="strong inversion and a 3 um gate keep their gm and mismatch small beside the pair"),
     Row("pmos fold cascodes", "ota", ("M3A", "M3B"), "pfet_01v8_lvt", 59.3e-6, 20, 2, level=50,
         ft_factor=4, reason="lvt for headroom under the sources, short for a fast fold node"),

@@ -26,12 +26,12 @@ C {iopin.sym} -300 60 0 0 {name=p13 lab=vbp}
 C {iopin.sym} -300 90 0 0 {name=p14 lab=vbcm}
 C {iopin.sym} -300 120 0 0 {name=p15 lab=vdd}
 C {iopin.sym} -300 150 0 0 {name=p16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=M2A L=3 W=215.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=M2A L=3 W=214.8 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=fp}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2B L=3 W=215.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2B L=3 W=214.8 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=fn}
