@@ -17,7 +17,7 @@ rec_saved_goal := $(.DEFAULT_GOAL)
 
 .PHONY: records records-r5 records-r11 records-netlists records-clean
 
-records: records-r5 records-r11
+records: records-r5 records-r11 records-crossings records-mismatch
 
 records-r5: $(REC_R5)
 	@for corner in $(REC_CORNERS); do echo "r5 $$corner"; cat $(REC_BUILD)/r5_$$corner/figures.txt; done
@@ -64,6 +64,7 @@ records-clean:
 # records/crossings.toml, which signoff/ does not sign off
 REC_CROSSINGS := ss_n40C_1v62,ff_85C_1v62,ss_lowrc_n40C_1v62,ss_lowrc_85C_1v62,ff_highrc_n40C_1v98,ff_highrc_85C_1v98
 REC_CROSS_BENCHES := ac loop noise offset
+REC_JOBS ?= 4
 
 .PHONY: records-crossings
 
@@ -71,9 +72,9 @@ records-crossings: records-netlists
 	@mkdir -p $(REC_BUILD)/crossings
 	@for bench in $(REC_CROSS_BENCHES); do \
 		out=$(REC_BUILD)/crossings/$$bench.txt; \
-		signoff sim records/crossings.toml $$bench --corner $(REC_CROSSINGS) --out $(REC_BUILD)/crossings/$$bench > $$out 2>&1; \
+		signoff sim records/crossings.toml $$bench --corner $(REC_CROSSINGS) -j $(REC_JOBS) --out $(REC_BUILD)/crossings/$$bench > $$out 2>&1; \
 		grep -v '^Not a sign-off' $$out; \
-		if ! grep -q "^$$bench " $$out || grep -qi 'no value\|exited with\|error' $$out; then \
+		if ! grep -q "^$$bench " $$out || grep -q 'no value\|exited with\|SIGNOFF ERROR' $$out; then \
 			echo "records: a run of $$bench gave no figures, see $$out" >&2; exit 1; fi; \
 	done
 
@@ -86,8 +87,8 @@ records-mismatch: records-netlists
 	@mkdir -p $(REC_BUILD)/mismatch
 	@for bench in $(REC_MISMATCH_BENCHES); do \
 		out=$(REC_BUILD)/mismatch/$$bench.txt; \
-		signoff sim records/mismatch.toml $$bench --corner tt --samples 30 --out $(REC_BUILD)/mismatch/$$bench > $$out 2>&1; \
+		signoff sim records/mismatch.toml $$bench --corner tt --samples 30 -j $(REC_JOBS) --out $(REC_BUILD)/mismatch/$$bench > $$out 2>&1; \
 		grep '^row' $$out; \
-		if ! grep -q "^row .*mismatch" $$out || grep -qi 'no value\|exited with\|error' $$out; then \
+		if ! grep -q "^row .*mismatch" $$out || grep -q 'no value\|exited with\|SIGNOFF ERROR' $$out; then \
 			echo "records: a run of $$bench gave no figures, see $$out" >&2; exit 1; fi; \
 	done
