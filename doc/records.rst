@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-Two cases of the design review, R5 and R11, are covered by DC sweeps that run once outside CI. ``make -f mk/records.mk -j2 records-r5 records-r11`` ran both at tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C) in 78 s on two cores. R5 found one stable equilibrium per OTA at every corner, between 0.895 V and 0.905 V. R11 found that the clamp and reset gates conduct over the whole output swing, with a worst resistance of 7.6 kOhm at ss.
+Two cases of the design review, R5 and R11, are covered by DC sweeps that run once outside CI. The crossings of the specification's ranges and the fixed-seed mismatch of the whole filter are recorded the same way, from configurations kept in records/ outside signoff/. ``make -f mk/records.mk -j2 records-r5 records-r11`` ran both at tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C) in 78 s on two cores. R5 found one stable equilibrium per OTA at every corner, between 0.895 V and 0.905 V. R11 found that the clamp and reset gates conduct over the whole output swing, with a worst resistance of 7.6 kOhm at ss.
 
 These are schematic runs. The ``records`` target runs both cases, and PDK_ROOT must name the kit. The decks use the xschem netlists in ``build/xschem``, made by ``make netlists`` from the schematics as committed with this record, and the kit's tt, ss and ff sections, which hold resistors and capacitors at their nominal values. No extracted netlist, Monte Carlo sample or crossed corner was run. Each target runs ``make netlists`` first and then every corner afresh, in ``build/records/r5_CORNER`` and ``build/records/r11_CORNER``, where ``figures.txt`` holds the printed figures and ``ngspice.log`` the simulator's log.
 
@@ -117,3 +117,56 @@ R11, switch resistance when cold
 The clamp and reset gates are built from the same two devices, so their figures agree to four digits.
 
 The lvt gates conduct over the whole output swing at ss, -40 C and 1.62 V, but their worst resistance of 7.6 kOhm near 0.84 V is 3.6 times the tt value and is the figure to hold against the wake-up timing at that corner.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+``make -f mk/records.mk records-crossings`` runs the ac, loop, noise and offset benches through ``signoff sim records/crossings.toml`` at the corners below. records/crossings.toml includes signoff/mellow_biquad.toml and adds the corners, so every row is held at them, and the f3db row runs at -40, 25 and 85 C at each corner whatever the corner's own temperature. The ota is the extracted layout, every other cell the schematic. The run took 155 s on four cores, and ``build/records/crossings`` holds each bench's printout.
+
+.. list-table:: Crossings (records/crossings.toml, extracted ota)
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, passives, supply
+     - f3db at -40, 25, 85 C (MHz)
+     - pm_diff (deg)
+     - pm_cm (deg)
+     - Noise (uVrms)
+   * - ss_n40C_1v62
+     - ss, high, 1.62 V, -40 C
+     - 0.781, 0.775, 0.768
+     - 90.5
+     - 73.6
+     - 87.7
+   * - ff_85C_1v62
+     - ff, low, 1.62 V, 85 C
+     - 1.219, 1.211, 1.200
+     - 75.1
+     - 62.8
+     - 108.2
+   * - ss_lowrc_n40C_1v62
+     - ss, low, 1.62 V, -40 C
+     - 1.286, 1.279, 1.268
+     - 76.8
+     - 65.3
+     - 89.1
+   * - ss_lowrc_85C_1v62
+     - ss, low, 1.62 V, 85 C
+     - as above
+     - 73.8
+     - 62.2
+     - 108.1
+   * - ff_highrc_n40C_1v98
+     - ff, high, 1.98 V, -40 C
+     - 0.740, 0.735, 0.727
+     - 93.7
+     - 74.4
+     - 88.2
+   * - ff_highrc_85C_1v98
+     - ff, high, 1.98 V, 85 C
+     - as above
+     - 88.0
+     - 71.7
+     - 107.4
+
+Every block works at every crossing. Both margins stay above 62 degrees, the noise under 109 uVrms, the offset sigma over 30 seeds between 2.84 and 2.89 mV, and every seed's output common mode within 7.0 mV of 0.9 V. f3db misses its row where the passives cross the transistors: 1.268 to 1.286 MHz with slow transistors and passives low, and 0.727 to 0.740 MHz with fast transistors and passives high. Between slow and fast transistors with the same passives f3db moves by about 5% (0.781 against 0.740 MHz at -40 C with the passives high), through the OTAs' finite bandwidth, and that adds to the passives' own spread where they cross. These two crossings were expected to miss untrimmed (architecture, budgets) and are listed here as misses. They are not corners of the signed-off configuration. Fast and hot at 1.62 V, the one crossing that runs on a signed-off corner, is held in CI by the rows f3db_ff_1v62, pm_diff_ff_1v62 and pm_cm_ff_1v62.
