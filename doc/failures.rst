@@ -44,3 +44,24 @@ Output stage overpowering the wake clamps
 
 A wake bench that measured the output common mode twice
    The first wake runs after the clamp repair printed the same excursion for the vcm pin as for the outputs. The deck computed the pin's vector after a vector of its own named vcm, so v(vcm) returned the output common mode. The pin's vector is now taken first.
+
+Output common mode spread of 10 mV sigma
+   Over the 30 seeds at tt the output common mode had a sigma of 10.3 mV, and -3.6 mV of systematic error (offset bench). Runs with the mismatch of one group of devices removed at a time showed the cmfb's M5, its pair, its M6 and the bias mirrors as the largest shares, because the error amplifier's pair ran in strong inversion and divided every current error of the cmo path by a small gm. M6 also saw 0.16 V more drain voltage than M5, and the old cmfb tail sat near triode. The pair now runs at gm/ID near 20 with 190 um2 per device, the pmos mirror is 1:1 at longer gates, and a lag in the sense network (400 kOhm per side with 1.2 pF to vss) holds the common-mode crossover near 9 MHz. Every seed now lies within 6.7 mV (schematic) and 5.2 mV (extracted ota) of 0.9 V.
+
+Reference starved at the slow corner
+   At ss and -40 C the nfet switch in series with ibias had its source at 0.73 V and barely conducted, so the ibias pin rose to 1.51 V, the bench's mirror left saturation and the reference fell to about 8 uA. The switch is now an lvt device of twice the width.
+
+Stale cmfb in the ota netlist
+   xschem copies the cmfb subcircuit into the ota's netlist, but the make rule for the ota's netlist did not depend on the cmfb schematic, so runs after a cmfb change used the old cmfb. The rule now depends on it.
+
+Offset margin after the cmfb resize
+   The offset sigma over the 30 seeds at tt moved from 3.90 mV to 4.59 mV (schematic), because the kit draws mismatch in instance order and the new devices changed every draw. Runs with one group's mismatch removed gave the fold sources the largest share, about 3.3 mV at the output, then the input pair (2.9 mV) and the fold sinks (2.3 mV). The fold sources and their references in the bias cell moved from L=2 to L=3 at the same inversion level, which gave 4.00 mV on the schematic and 2.86 mV with the extracted ota.
+
+Latch-up distance in the taller pmos row
+   With the fold sources at L=3 in eight fingers of 26.9 um, the middle of the pmos row lay more than 15 um from the n-tap ring (LU.3, 68 errors). The fold sources are now twelve fingers of 17.9 um, as tall as the loads.
+
+Metal slivers and via enclosure in the first layout
+   Gate rows placed at fixed offsets from the gencells' bounding boxes landed up to 0.18 um off on the cells that are not symmetric in their box, and left metal1 slivers (met1.1, met1.2). A via1 on a 0.23 um source strip lacked its metal1 enclosure on two sides (via.5a, 865 errors in Magic). The script now measures each generated cell's diffusion and contact extents, and sets every via1 on a 0.32 um pad.
+
+Sense resistor leads too close to a MIM plate
+   The first stacked cmfb sense resistors rose on metal3 about 0.75 um from the bottom plate of their capacitor (capm.2b_a, capm.11). The leads now step out on metal2 to 1.25 um clear of the plate.
