@@ -79,7 +79,7 @@ records-crossings: records-netlists
 	done
 
 # fixed-seed mismatch of f3db, both margins and the wake's common-mode settling at tt
-REC_MISMATCH_BENCHES := ac loop wake
+REC_MISMATCH_BENCHES ?= ac loop wake
 
 .PHONY: records-mismatch
 
