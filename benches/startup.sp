@@ -24,11 +24,14 @@ xen en_src en vdrv logic_driver
 xdut inp inn outp outn vcm ibias clk en ready vdd 0 mellow_biquad
 xload outp outn adc_load
 
+* the clock source's breakpoints and trtol=0.2 resolve every edge of the
+* sequencer's cells, so the step limit can be 10 ns
+.options klu trtol=0.2
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vdd) v(ready)
-tran 0.1n 5.6u 0 0.1n
+tran 0.1n 5.6u 0 10n
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2
 let vdd = v(vdd)

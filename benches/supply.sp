@@ -21,9 +21,12 @@ xen en_src en vdrv logic_driver
 xdut inp inn outp outn vcm ibias clk en ready vdd 0 mellow_biquad
 xload outp outn adc_load
 
+* the clock source's breakpoints and trtol=0.2 resolve every edge of the
+* sequencer's cells, so the step limit can be 10 ns
+.options klu trtol=0.2
 .control
 save i(vdd)
-tran 0.1n 5.5u 0 0.1n
+tran 0.1n 5.5u 0 10n
 meas tran iactive avg i(vdd) from=3u to=3.5u
 meas tran ioff avg i(vdd) from=4.5u to=5.5u
 let idd_active_ma = -iactive*1e3

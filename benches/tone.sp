@@ -25,11 +25,14 @@ xen en_src en vdrv logic_driver
 xdut inp inn outp outn vcm ibias clk en ready vdd 0 mellow_biquad
 xload outp outn adc_load
 
+* the clock source's breakpoints and trtol=0.2 resolve every edge of the
+* sequencer's cells, and a 2 ns step limit resolves the 5 MHz tone
+.options klu trtol=0.2
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vsp) v(vsn)
-tran 0.1n 10u 0 0.1n
+tran 0.1n 9u 0 2n
 let vout = v(outp)-v(outn)
 let vin = v(vsp)-v(vsn)
 wrdata tone.txt vin vout

@@ -21,11 +21,14 @@ xen en_src en vdrv logic_driver
 xdut inp inn outp outn vcm ibias clk en ready vdd 0 mellow_biquad
 xload outp outn adc_load
 
+* the clock source's breakpoints and trtol=0.2 resolve every edge of the
+* sequencer's cells, so the step limit can be 10 ns
+.options klu trtol=0.2
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(en) v(ready) v(vcm) v(xdut.clamp)
-tran 0.1n 5u 0 0.1n
+tran 0.1n 5u 0 10n
 * the pin first, because the next line makes vcm a vector of its own
 let vref = v(vcm)
 let vdiff = v(outp)-v(outn)

@@ -134,13 +134,13 @@ Crossings of the specification's ranges
      - Noise (uVrms)
    * - ss_n40C_1v62
      - ss, high, 1.62 V, -40 C
-     - 0.781, 0.775, 0.768
+     - 0.781, 0.776, 0.768
      - 90.5
      - 73.6
      - 87.7
    * - ff_85C_1v62
      - ff, low, 1.62 V, 85 C
-     - 1.219, 1.211, 1.200
+     - 1.219, 1.212, 1.201
      - 75.1
      - 62.8
      - 108.2
@@ -158,7 +158,7 @@ Crossings of the specification's ranges
      - 108.1
    * - ff_highrc_n40C_1v98
      - ff, high, 1.98 V, -40 C
-     - 0.740, 0.735, 0.727
+     - 0.741, 0.735, 0.727
      - 93.7
      - 74.4
      - 88.2
@@ -169,4 +169,31 @@ Crossings of the specification's ranges
      - 71.7
      - 107.4
 
-Every block works at every crossing. Both margins stay above 62 degrees, the noise under 109 uVrms, the offset sigma over 30 seeds between 2.84 and 2.89 mV, and every seed's output common mode within 7.0 mV of 0.9 V. f3db misses its row where the passives cross the transistors: 1.268 to 1.286 MHz with slow transistors and passives low, and 0.727 to 0.740 MHz with fast transistors and passives high. Between slow and fast transistors with the same passives f3db moves by about 5% (0.781 against 0.740 MHz at -40 C with the passives high), through the OTAs' finite bandwidth, and that adds to the passives' own spread where they cross. These two crossings were expected to miss untrimmed (architecture, budgets) and are listed here as misses. They are not corners of the signed-off configuration. Fast and hot at 1.62 V, the one crossing that runs on a signed-off corner, is held in CI by the rows f3db_ff_1v62, pm_diff_ff_1v62 and pm_cm_ff_1v62.
+Every block works at every crossing. Both margins stay above 62 degrees, the noise under 109 uVrms, the offset sigma over 30 seeds between 3.09 and 3.14 mV, and every seed's output common mode within 6.9 mV of 0.9 V. f3db misses its row where the passives cross the transistors: 1.268 to 1.286 MHz with slow transistors and passives low, and 0.727 to 0.741 MHz with fast transistors and passives high. Between slow and fast transistors with the same passives f3db moves by about 5% (0.781 against 0.741 MHz at -40 C with the passives high), through the OTAs' finite bandwidth, and that adds to the passives' own spread where they cross. These two crossings were expected to miss untrimmed (architecture, budgets) and are listed here as misses. They are not corners of the signed-off configuration. Fast and hot at 1.62 V, the one crossing that runs on a signed-off corner, is held in CI by the rows f3db_ff_1v62, pm_diff_ff_1v62 and pm_cm_ff_1v62.
+
+Mismatch on the whole filter
+----------------------------
+
+``make -f mk/records.mk records-mismatch`` runs the ac, loop and wake benches through ``signoff sim records/mismatch.toml`` at tt with the 30 fixed seeds of the offset row. records/mismatch.toml includes signoff/mellow_biquad.toml and adds rows that hold every sample of f3db, both phase margins and the wake's common-mode settling to their limits. The ota is the extracted layout. The ac and loop benches took 110 s on four cores.
+
+.. list-table:: 30 fixed seeds at tt (records/mismatch.toml, extracted ota)
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Sigma
+   * - f3db (MHz)
+     - 0.944
+     - 0.963
+     - 0.0044
+   * - pm_diff (deg)
+     - 81.1
+     - 83.8
+     - 0.69
+   * - pm_cm (deg)
+     - 68.0
+     - 69.1
+     - 0.30
+
+No seed misses a row. With R2, R3 and R4 each a single string the f3db sigma was 0.0203 MHz, because the ends of the 0.35 um segments carry a mismatch of 6.3%/sqrt(w) each in the kit's model. Four parallel strings average it, and the sigma fell to 0.0044 MHz. The wake bench's 30 seeds are not run yet.
