@@ -49,12 +49,12 @@ Pins
 Conditions
 ----------
 
-The operating range is vdd from 1.62 V to 1.98 V and -40 C to 85 C, with the source of 1 kOhm per side, 2 pF per side of load, and 10 uA into ibias. Only the three sign-off corners have been run so far, and the crossings of transistor and passive corners have not. The sign-off corners are tt at 1.8 V and 25 C, ss at 1.62 V and -40 C with the resistors and capacitors high, and ff at 1.98 V and 85 C with the resistors and capacitors low. The results, with the run that made each, are in the table of README.md. They are schematic figures, since no layout is drawn yet.
+The operating range is vdd from 1.62 V to 1.98 V and -40 C to 85 C, with the source of 1 kOhm per side, 2 pF per side of load, and 10 uA into ibias. The sign-off corners are tt at 1.8 V and 25 C, ss at 1.62 V and -40 C with the resistors and capacitors high, and ff at 1.98 V and 85 C with the resistors and capacitors low, and f3db is held at -40, 25 and 85 C at each of them. The crossings of these ranges are recorded in doc/records.rst. The results, with the run that made each, are in the table of README.md. Both OTAs are simulated from the extraction of the drawn ota, every other block from its schematic.
 
 Operation
 ---------
 
-While en is low the macro is powered down. The bias lines, the driver gates and the fold sinks are pulled to their off rails, ibias is opened, the outputs are clamped to vcm and the integrating capacitors are shorted. The clock reaches only the input of one clock gate.
+While en is low the macro is powered down. The bias lines, the driver gates and the fold sinks are pulled to their off rails, ibias is opened, the outputs are clamped to vcm through a 50 kOhm isolation with 3.6 pF on the clamp side, the output stages are switched off, and the integrating capacitors are shorted. The clock reaches only the input of one clock gate.
 
 .. list-table:: Wake-up sequence, from the synchronised rising en
    :header-rows: 1
@@ -102,9 +102,9 @@ While en is low the macro is powered down. The bias lines, the driver gates and 
      - 1
      - until en falls
 
-In BIAS the bias lines charge, with fc adding current to the heavily loaded vbp line. In CM each OTA sits in unity feedback across its shorted capacitor while its common-mode loop settles. In SETTLE the filter settles from zero charge before ready rises. A power-up with en already high reaches RUN through the same order from any state, and a RUN state whose outputs are not the RUN outputs starts again from OFF.
+In BIAS the bias lines charge, with fc adding current to the heavily loaded vbp line, while the output stages stay off. In CM the clamps open, the output stages start, and each OTA sits in unity feedback across its shorted capacitor while its common-mode loop settles. In SETTLE the filter settles from zero charge before ready rises. A power-up with en already high reaches RUN through the same order from any state, and a RUN state whose outputs are not the RUN outputs starts again from OFF.
 
 Area
 ----
 
-The macro is not drawn yet, so no area is given. The four integrating capacitors are 70.56 um plates and the four Miller capacitors 36 um plates, about 25,000 um2 of MIM, and the sequencer's cells take 562 um2 after synthesis.
+The ota with its cmfb is drawn, one layout for both OTAs, and takes 23,372 um2 (ota.area_um2 from ``signoff run signoff/ota.toml``). The rest of the macro is not drawn, so the macro has no area yet. Its four integrating capacitors are 70.56 um plates, about 20,000 um2 of MIM, and the sequencer's cells take 562 um2 after synthesis.
