@@ -15,34 +15,25 @@ mellow-biquad is a hard-macro channel-select filter for the baseband of a low-IF
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mellow_biquad.toml` on the schematic (no layout is drawn yet), at tt (1.8 V, 25 C), ss_n40C_1v62 with resistors and capacitors high, and ff_85C_1v98 with resistors and capacitors low. The macro benches carry the sequencer as kit-cell transistors. The kit's res_high_po has no voltage coefficient in ngspice, so no HD3 figure includes poly nonlinearity.
+Every figure below comes from `signoff run signoff/mellow_biquad.toml` in CI, at tt (1.8 V, 25 C), ss_n40C_1v62 with resistors and capacitors high, and ff_85C_1v98 with resistors and capacitors low. Both OTAs are the extraction of the drawn ota (capacitance only), every other block is its schematic, and the macro benches carry the sequencer as kit-cell transistors. f3db is given at -40, 25 and 85 C at each corner. In this kit's ngspice models res_high_po and its fixed-width devices have their voltage coefficient commented out, and cap_mim_m3_1 has none, so no HD3 figure includes poly or MIM nonlinearity.
 
-| Row | Limit | ss | tt | ff |
-| --- | --- | --- | --- | --- |
-| f3db (MHz) | 0.75 to 1.25 | 0.785 | 0.958 | 1.209 |
-| tone gain, 200 kHz (dB) | -0.5 to 0.5 at tt, -1 to 1 | -0.06 | -0.09 | -0.14 |
-| HD3 at 0.8 Vppd, 200 kHz (dBc) | -60, stretch -70 | -119.6 | -117.3 | -115.2 |
-| output noise, 1 kHz to 1 MHz, .noise estimate (uVrms) | 150 | 92.0 | 99.5 | 111.1 |
-| phase margin, differential (deg) | 55 | 90.3 | 85.6 | 78.7 |
-| phase margin, common mode (deg) | 55 | 75.9 | 72.8 | 69.2 |
-| wake, differential within 5 mV (us) | 3 | 2.13 | 1.97 | 1.80 |
-| wake, common mode within 10 mV of 0.9 V (us) | 3 | 1.00 | 1.06 | 1.01 |
-| startup common-mode error (mV) | 10 | 0.48 | 3.54 | 1.76 |
-| active supply current (mA) | 1.6 at tt | | 1.31 | |
-| powered-down supply current (uA) | 2 at ff | | | 1.42 |
-| output offset sigma, 30 seeds (mV) | 5 at tt | | 3.90 | |
+RESULTS_TABLE
 
-The HD3 figures lie far below the budget's -74 dBc. A rerun of the tt case with reltol at 1e-5 instead of the default gave the same figure, so the simulator's tolerance does not set it. The kit's models carry no voltage coefficient for res_high_po or cap_mim_m3_1, so poly and MIM nonlinearity are not in any HD3 figure.
+The drawn ota with its cmfb passes DRC and LVS and holds its own row under `signoff run signoff/ota.toml`: OTA_LINE
 
-signoff notes that the operating points of the ac, noise, loop and offset benches converge only through ngspice's transient fallback, after gmin and source stepping fail. One operating point of the ac bench at tt, run once outside CI, converged by plain Newton iteration when the five bias lines (vbn, vcn, vcp, vbp, vbcm) were given an initial guess with .nodeset, and it matched the fallback's within 2.2 mV at an internal node of the cmfb and 60 uV at every other node, so no node floats there. The benches do not carry that initial guess yet, and the other corners and benches were not run that way.
+The crossings of the specification's ranges and 30-seed mismatch of f3db, both phase margins and the wake are recorded in doc/records.rst. f3db misses its row where the passives cross the transistors (1.268 to 1.286 MHz with slow transistors and the passives low, 0.727 to 0.741 MHz with fast transistors and the passives high), which these corners were expected to do untrimmed. That miss stands in signoff/pending, as does the output common mode's excursion just after the clamps release (row wake_release, 865 mV at ff against 800 mV), with the reasons in doc/failures.rst.
 
-The model of errors and noise, the sequencer's own bench and flow, the drawn OTA and the planted faults are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
+The operating points of the core benches converge through gmin or source stepping, and the loop bench's at tt and at ff -40 C through ngspice's transient fallback, not by plain Newton iteration (design review C3, listed in signoff/pending).
+
+The model of errors and noise, the sequencer's own bench and flow, and the planted faults of the model and the logic are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
 
 ![AC response at three corners](doc/ac_response.png)
 
+![The drawn ota with its cmfb](doc/ota_layout.png)
+
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the build machine, as well as ngspice, xschem, Yosys and the SKY130 PDK under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib and pytest.
+The project needs `signoff`, the sign-off command installed on the build machine, as well as ngspice, xschem, Yosys, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib and pytest.
 
 Run the main job, a 200 kHz tone through the whole macro at the typical corner:
 
@@ -52,7 +43,7 @@ Run the tests (the command that CI runs):
 
     make test
 
-`make all` netlists the xschem cells, synthesises the sequencer and fits the sizing tables. `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on every configuration and prints signoff/pending. Its last run took 18 minutes on 8 cores (1107 s in a fresh clone of commit 67a46f8 with an empty HOME), most of it the macro transients; earlier runs of the same benches took from 1025 s to 1736 s.
+`make all` netlists the xschem cells, synthesises the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. CI_TIME
 
 ## Layout of the project
 
@@ -64,7 +55,8 @@ Run the tests (the command that CI runs):
 | benches | ngspice testbenches, one a figure family, and the bench fixtures |
 | mellow | measurement scripts and the plot |
 | sizing | the inversion-level sizing method, its device sweeps and the OTA sizing table |
-| records | decks of the recorded design-review runs |
+| records | decks of the recorded design-review runs, and the crossing and mismatch configurations |
 | layout | the Magic script that draws the ota with its cmfb (`make layout`), and the script that renders doc/ota_layout.png (`make layout-png`) |
-| signoff | sign-off configuration, locked limits and the pending list |
+| signoff | the two sign-off configurations (the macro, and the drawn ota), the locked limits and the pending list |
+| tests | tests of the measurement scripts and the sizing code, their cases, and the planted faults (tests/faults) |
 | doc | design review, failures, records and datasheet |
