@@ -174,7 +174,7 @@ Every block works at every crossing. Both margins stay above 62 degrees, the noi
 Mismatch on the whole filter
 ----------------------------
 
-``make -f mk/records.mk records-mismatch`` runs the ac, loop and wake benches through ``signoff sim records/mismatch.toml`` at tt with the 30 fixed seeds of the offset row. records/mismatch.toml includes signoff/mellow_biquad.toml and adds rows that hold every sample of f3db, both phase margins and the wake's common-mode settling to their limits. The ota is the extracted layout. The ac and loop benches took 110 s on four cores.
+``make -f mk/records.mk records-mismatch`` runs the ac, loop and wake benches through ``signoff sim records/mismatch.toml`` at tt with the 30 fixed seeds of the offset row. records/mismatch.toml includes signoff/mellow_biquad.toml and adds rows that hold every sample of f3db, both phase margins and the wake's common-mode settling to their limits. The ota is the extracted layout. The ac and loop benches took 110 s on four cores and the wake bench 24 minutes.
 
 .. list-table:: 30 fixed seeds at tt (records/mismatch.toml, extracted ota)
    :header-rows: 1
@@ -195,5 +195,21 @@ Mismatch on the whole filter
      - 68.0
      - 69.1
      - 0.30
+   * - wake, common mode within 10 mV (us)
+     - 1.051
+     - 1.132
+     - 0.022
+   * - wake, differential within 5 mV (us)
+     - 1.959
+     - 1.985
+     - 0.005
+   * - vcm pin excursion (mV)
+     - 4.94
+     - 5.50
+     - 0.14
+   * - output common-mode excursion after release (mV)
+     - 810
+     - 835
+     - 6.4
 
-No seed misses a row. With R2, R3 and R4 each a single string the f3db sigma was 0.0203 MHz, because the ends of the 0.35 um segments carry a mismatch of 6.3%/sqrt(w) each in the kit's model. Four parallel strings average it, and the sigma fell to 0.0044 MHz. The wake bench's 30 seeds are not run yet.
+No seed misses a row. With R2, R3 and R4 each a single string the f3db sigma was 0.0203 MHz, because the ends of the 0.35 um segments carry a mismatch of 6.3%/sqrt(w) each in the kit's model. Four parallel strings average it, and the sigma fell to 0.0044 MHz. The output common mode's excursion after release exceeds the 800 mV of its row at every seed, as it does without mismatch (signoff/pending).
