@@ -21,9 +21,10 @@ xen en_src en vdrv logic_driver
 xdut inp inn outp outn vcm ibias clk en ready vdd 0 mellow_biquad
 xload outp outn adc_load
 
-* the clock source's breakpoints and trtol=0.2 resolve every edge of the
-* sequencer's cells, so the step limit can be 10 ns
-.options klu trtol=0.2
+* the clock source's breakpoints and trtol=0.1 resolve every edge of the
+* sequencer's cells, so the step limit can be 10 ns; 0.2 would read the clock
+* gate's clock-pin current up to 1.7% off
+.options klu trtol=0.1
 .control
 save i(vdd)
 tran 0.1n 5.5u 0 10n

@@ -27,6 +27,9 @@ Common-mode feedback tail out of saturation at the slow corner
 Sequencer stopped in OFF at the fast corner
    The supply bench at ff_85C_1v98 showed 11 uA active current, with pd still high, although the same netlist woke at tt. The kit cells' transients were resolved with a 1 ns step limit, and a flop missed its edge. Every bench that carries the sequencer now limits the step to 0.1 ns, at about two to four minutes a run.
 
+Sequencer benches too slow with a 0.1 ns step limit
+   The five macro transients took 31 to 42 minutes a corner on the schematic. They now use the KLU solver and a 10 ns step limit (2 ns in the tone bench, for its 5 MHz tone), and the clock source's breakpoints with trtol=0.2 (default 7) resolve each edge of the cells. Runs of 4 us of the supply bench were compared edge by edge with 0.1 ns runs at tt, ff and ss, at 85 C and -40 C. With the default trtol the flops missed or gained edges at ff and ss, and with trtol 2 at ff and tt. With trtol 1 and below every edge was kept, within 0.14 ns. The tone bench measures from 4 us, where the 0.1 ns runs give the gain within 0.0001 dB of the figure from 5 us. The 0.1 ns runs overstated the current of the clock gate's clock pin by 13 to 17% at tt and ff against 0.01 ns runs, so the powered-down current moved from 0.197 to 0.172 uA at tt and from 1.417 to 1.391 uA at ff (schematic). The supply bench uses trtol=0.1, which keeps that current within 0.5% of the 0.01 ns runs. A corner now takes 9 to 10 minutes on the schematic, and about 20 minutes of one core with the extracted ota.
+
 Sequencer powering up in RUN
    With en high during a supply ramp the flops come up at random, and a state code of RUN stopped the clock gate with whatever the output flops held, so pd or rst could stay high beside ready. The gate now stays open until the state is RUN and every output holds its RUN value, and a RUN with other outputs restarts from OFF. Icarus runs of every state code and output combination reach a consistent RUN, on the RTL and on the gate netlist.
 
