@@ -70,8 +70,8 @@ The plan was reviewed against the specification and the locked limits before any
    * - R12
      - CI time depends on spreading the macro transients
      - minor
-     - Runs are spread over the cores by signoff, macro transients are kept to 10 us
-     - the CI log's time. Faults, which multiply the runs, are not built yet.
+     - Runs are spread over the cores by signoff, macro transients are kept to 10 us, use KLU with trtol=0.2 (supply 0.1) and a 10 ns step limit, and the two configurations run side by side (P4)
+     - the CI log's time in README.md. The two faults built so far aim at the ac bench and at LVS.
    * - S1
      - hd3_error_db and cm_error_mv have only an upper limit, so a model 5 dB optimistic or an output common mode stuck at 0.1 V would pass
      - blocks two rows as checks
