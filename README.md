@@ -17,9 +17,29 @@ mellow-biquad is a hard-macro channel-select filter for the baseband of a low-IF
 
 Every figure below comes from `signoff run signoff/mellow_biquad.toml` in CI, at tt (1.8 V, 25 C), ss_n40C_1v62 with resistors and capacitors high, and ff_85C_1v98 with resistors and capacitors low. Both OTAs are the extraction of the drawn ota (capacitance only), every other block is its schematic, and the macro benches carry the sequencer as kit-cell transistors. f3db is given at -40, 25 and 85 C at each corner. In this kit's ngspice models res_high_po and its fixed-width devices have their voltage coefficient commented out, and cap_mim_m3_1 has none, so no HD3 figure includes poly or MIM nonlinearity.
 
-RESULTS_TABLE
+| Row | Limit | ss | tt | ff |
+| --- | --- | --- | --- | --- |
+| f3db at -40 C (MHz) | 0.75 to 1.25 | 0.781 | 0.962 | 1.219 |
+| f3db at 25 C (MHz) | 0.75 to 1.25 | 0.775 | 0.956 | 1.211 |
+| f3db at 85 C (MHz) | 0.75 to 1.25 | 0.768 | 0.947 | 1.200 |
+| tone gain, 200 kHz (dB) | -0.5 to 0.5 at tt, -1 to 1 | -0.08 | -0.09 | -0.12 |
+| HD3 at 0.8 Vppd, 200 kHz (dBc) | -60, stretch -70 | -122.3 | -119.2 | -117.1 |
+| output noise, 1 kHz to 1 MHz, .noise estimate (uVrms) | 150 | 87.7 | 99.3 | 110.5 |
+| phase margin, differential (deg) | 55 | 90.5 | 82.7 | 76.1 |
+| phase margin, common mode (deg) | 55 | 73.6 | 68.7 | 63.6 |
+| wake, differential within 5 mV (us) | 3 | 2.08 | 1.97 | 1.81 |
+| wake, common mode within 10 mV of 0.9 V (us) | 3 | 1.18 | 1.09 | 1.05 |
+| wake, vcm pin excursion (mV) | 10 (own row) | 5.0 | 5.2 | 5.0 |
+| wake, output common-mode excursion after release (mV) | 800 (own row) | 717 | 821 | 866, pending |
+| startup common-mode error (mV) | 10 | 1.67 | 0.31 | 1.50 |
+| active supply current (mA) | 1.6 at tt | | 1.34 | |
+| powered-down supply current (uA) | 2 at ff | | | PD_FF |
+| output offset sigma, 30 seeds (mV) | 5 at tt | | 3.11 | |
+| output common-mode error, every one of 30 seeds (mV) | 10 at tt (own row) | | 5.39 | |
 
-The drawn ota with its cmfb passes DRC and LVS and holds its own row under `signoff run signoff/ota.toml`: OTA_LINE
+At ff, 85 C and 1.62 V, the one crossing held in CI, f3db is 1.201 MHz and the phase margins are 75.1 and 62.8 degrees. The HD3 figures lie far below the budget's -74 dBc, and the simulator's tolerance does not set them (a tt rerun at reltol 1e-5 gave the same figure in the first landing).
+
+The drawn ota with its cmfb passes DRC and LVS and holds its own row under `signoff run signoff/ota.toml`: 23,372 um2, 1,974 fF of extracted wiring, and a common-mode phase margin of 63.4 to 73.5 degrees over the three corners as an integrator with the filter's resistors, capacitors and load.
 
 The crossings of the specification's ranges and 30-seed mismatch of f3db, both phase margins and the wake are recorded in doc/records.rst. f3db misses its row where the passives cross the transistors (1.268 to 1.286 MHz with slow transistors and the passives low, 0.727 to 0.741 MHz with fast transistors and the passives high), which these corners were expected to do untrimmed. That miss stands in signoff/pending, as does the output common mode's excursion just after the clamps release (row wake_release, 865 mV at ff against 800 mV), with the reasons in doc/failures.rst.
 
@@ -27,9 +47,9 @@ The operating points of the core benches converge through gmin or source steppin
 
 The model of errors and noise, the sequencer's own bench and flow, and the planted faults of the model and the logic are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
 
-![AC response at three corners](doc/ac_response.png)
+![AC response at the three corners, each at -40, 25 and 85 C, drawn by `make plots` from the ac runs of a signoff run](doc/ac_response.png)
 
-![The drawn ota with its cmfb](doc/ota_layout.png)
+![The drawn ota with its cmfb, rendered by `make layout-png`](doc/ota_layout.png)
 
 ## Use
 
