@@ -95,13 +95,13 @@ The landed filter was run again and its waveforms were read, which found the cas
    * - C1
      - With the f3db row at -40, 25 and 85 C the ac bench gave 0.739 MHz at ss with the passives high at 85 C and 1.281 MHz at ff with them low at -40 C
      - blocks f3db
-     - Integrator resistors of 0.35 um, R1, R3 and R4 in eight segments whose ends do not drift, R2 in one strip, so Q rises with heat where f0 falls (doc/failures.rst)
+     - Integrator resistors of 0.35 um. R3 and R4 are four parallel strings of 32 segments, whose ends do not drift in the kit's model and hold a third of their value, and R2 is four strings of four long strips, so Q rises with heat where f0 falls. The four strings keep the f3db sigma under mismatch at 0.44% (doc/failures.rst, doc/records.rst)
      - ac bench at the nine points in CI. Crossings recorded in doc/records.rst.
    * - C2
      - The output stages overpowered the wake clamps, drove the outputs to 1.4 V and then to the low state of R5, and pulled the vcm pin with them
      - blocks wake as a check
      - Header pmos on the loads and pull-downs on the driver gates keep the output stage off while clamp is high, and the clamps reach the vcm pin through 50 kOhm with 3.6 pF on their side
-     - wake bench in CI with the rows wake_vcm_pin (10 mV) and wake_release (800 mV, which an output common mode in the low state would exceed)
+     - wake bench in CI with the rows wake_vcm_pin (10 mV, met) and wake_release (800 mV, which an output common mode in the low state would exceed). wake_release is missed by up to 866 mV at ff from a spike toward vdd just after release, and stands in signoff/pending.
    * - C3
      - The core benches' operating points converge only through gmin stepping, source stepping or the transient fallback
      - costs run time, hides weak states
