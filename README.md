@@ -15,7 +15,7 @@ mellow-biquad is a hard-macro channel-select filter for the baseband of a low-IF
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mellow_biquad.toml` in CI, at tt (1.8 V, 25 C), ss_n40C_1v62 with resistors and capacitors high, and ff_85C_1v98 with resistors and capacitors low. Both OTAs are the extraction of the drawn ota (capacitance only), every other block is its schematic, and the macro benches carry the sequencer as kit-cell transistors. f3db is given at -40, 25 and 85 C at each corner. In this kit's ngspice models res_high_po and its fixed-width devices have their voltage coefficient commented out, and cap_mim_m3_1 has none, so no HD3 figure includes poly or MIM nonlinearity.
+Every figure below comes from `signoff run signoff/mellow_biquad.toml` in the run of `.ci/run` on commit daf45f9 (a fresh clone with an empty HOME), at tt (1.8 V, 25 C), ss_n40C_1v62 with resistors and capacitors high, and ff_85C_1v98 with resistors and capacitors low. Both OTAs are the extraction of the drawn ota (capacitance only), every other block is its schematic, and the macro benches carry the sequencer as kit-cell transistors. f3db is given at -40, 25 and 85 C at each corner. In this kit's ngspice models res_high_po and its fixed-width devices have their voltage coefficient commented out, and cap_mim_m3_1 has none, so no HD3 figure includes poly or MIM nonlinearity.
 
 | Row | Limit | ss | tt | ff |
 | --- | --- | --- | --- | --- |
