@@ -17,10 +17,10 @@ include mk/records.mk
 
 netlists: $(NETLISTS)
 
-# xschem exits 1 with no netlist where HOME lacks .xschem, so make it first
 # xschem copies the cmfb into the ota's netlist
 build/xschem/ota.spice: cells/xschem/cmfb.sch
 
+# xschem exits 1 with no netlist where HOME lacks .xschem, so make it first
 build/xschem/%.spice: cells/xschem/%.sch $(wildcard cells/xschem/*.sym) cells/xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile cells/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<

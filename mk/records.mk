@@ -60,23 +60,30 @@ records-clean:
 
 .DEFAULT_GOAL := $(rec_saved_goal)
 
+# one signoff sim a bench, into $(REC_BUILD)/$(1): config $(2), benches $(3), options $(4);
+# a bench fails unless its output holds a line that starts with $(5)
+define rec_sim
+@mkdir -p $(REC_BUILD)/$(1)
+@for bench in $(3); do \
+	out=$(REC_BUILD)/$(1)/$$bench.txt; \
+	signoff sim $(2) $$bench $(4) -j $(REC_JOBS) --out $(REC_BUILD)/$(1)/$$bench > $$out 2>&1; \
+	grep -v '^Not a sign-off' $$out; \
+	if ! grep -q "^$(5)" $$out || grep -q 'no value\|exited with\|SIGNOFF ERROR' $$out; then \
+		echo "records: a run of $$bench gave no figures, see $$out" >&2; exit 1; fi; \
+done
+endef
+
+REC_JOBS ?= 4
+
 # crossings of the specification's ranges: the core benches at the corners of
 # records/crossings.toml, which signoff/ does not sign off
 REC_CROSSINGS := ss_n40C_1v62,ff_85C_1v62,ss_lowrc_n40C_1v62,ss_lowrc_85C_1v62,ff_highrc_n40C_1v98,ff_highrc_85C_1v98
 REC_CROSS_BENCHES := ac loop noise offset
-REC_JOBS ?= 4
 
 .PHONY: records-crossings
 
 records-crossings: records-netlists
-	@mkdir -p $(REC_BUILD)/crossings
-	@for bench in $(REC_CROSS_BENCHES); do \
-		out=$(REC_BUILD)/crossings/$$bench.txt; \
-		signoff sim records/crossings.toml $$bench --corner $(REC_CROSSINGS) -j $(REC_JOBS) --out $(REC_BUILD)/crossings/$$bench > $$out 2>&1; \
-		grep -v '^Not a sign-off' $$out; \
-		if ! grep -q "^$$bench " $$out || grep -q 'no value\|exited with\|SIGNOFF ERROR' $$out; then \
-			echo "records: a run of $$bench gave no figures, see $$out" >&2; exit 1; fi; \
-	done
+	$(call rec_sim,crossings,records/crossings.toml,$(REC_CROSS_BENCHES),--corner $(REC_CROSSINGS),$$bench )
 
 # fixed-seed mismatch of f3db, both margins and the wake's common-mode settling at tt
 REC_MISMATCH_BENCHES ?= ac loop wake
@@ -84,11 +91,4 @@ REC_MISMATCH_BENCHES ?= ac loop wake
 .PHONY: records-mismatch
 
 records-mismatch: records-netlists
-	@mkdir -p $(REC_BUILD)/mismatch
-	@for bench in $(REC_MISMATCH_BENCHES); do \
-		out=$(REC_BUILD)/mismatch/$$bench.txt; \
-		signoff sim records/mismatch.toml $$bench --corner tt --samples 30 -j $(REC_JOBS) --out $(REC_BUILD)/mismatch/$$bench > $$out 2>&1; \
-		grep '^row' $$out; \
-		if ! grep -q "^row .*mismatch" $$out || grep -q 'no value\|exited with\|SIGNOFF ERROR' $$out; then \
-			echo "records: a run of $$bench gave no figures, see $$out" >&2; exit 1; fi; \
-	done
+	$(call rec_sim,mismatch,records/mismatch.toml,$(REC_MISMATCH_BENCHES),--corner tt --samples 30,row .*mismatch)
