@@ -105,7 +105,7 @@ The landed filter was run again and its waveforms were read, which found the cas
    * - C3
      - The core benches' operating points converge only through gmin stepping, source stepping or the transient fallback
      - costs run time, hides weak states
-     - The ibias pass switch is now lvt and twice as wide, which removed a starved reference at ss and -40 C. Plain Newton still fails at every corner, and no .nodeset with a written reason converged at all nine points, so the case stays open.
+     - The ibias pass switch is now lvt and twice as wide, which removed a starved reference at ss and -40 C. Plain Newton still fails at every corner. Initial guesses of up to 54 nodes hold only near the point where they were fitted, and the search for a weak state found none: one ota converges with its loops open and fails with either loop closed. The three attempts are in the failure notes.
      - Open, listed in signoff/pending as op_newton
    * - C4
      - The schematics used the generic res_high_po where the layout extracts the fixed-width devices

@@ -70,4 +70,12 @@ Sense resistor leads too close to a MIM plate
    The first stacked cmfb sense resistors rose on metal3 about 0.75 um from the bottom plate of their capacitor (capm.2b_a, capm.11). The leads now step out on metal2 to 1.25 um clear of the plate.
 
 Operating points only through stepping (open)
-   The ac, noise, loop and offset benches reach their operating points through gmin or source stepping, and the loop bench at tt and at ff -40 C only through the transient fallback. The starved reference above was one cause at ss. Beyond it, plain Newton iteration fails at every corner even for one OTA with ideal bias lines, and converges once that OTA's common-mode loop is broken, so the loops themselves defeat it. A .nodeset of the five bias lines no longer converges, small guesses of 2 to 9 nodes all fail, and a guess of 21 nodes fitted against vdd converged in 8 of 9 cases but not at ff -40 C, so none is in the benches. Newton restarted from the transient fallback's result moved the output offset of one seed by 0.15 mV. The case stays open as op_newton in signoff/pending.
+   The ac, noise, loop and offset benches reach their operating points through gmin or source stepping, and the loop bench at tt and at ff -40 C only through the transient fallback. Three attempts at plain Newton iteration (ngspice with gminsteps and srcsteps set to 0) are recorded here.
+
+   The first found a starved reference at ss and -40 C, fixed by the lvt ibias pass switch above. Plain Newton still failed at every corner.
+
+   The second tried initial guesses. A .nodeset of the five bias lines does not converge, guesses of 2 to 9 nodes all fail, and a guess of 21 nodes (bias lines, signal nodes at vcm and both cmo nodes) fitted against vdd converged in 8 of 9 cases but not at ff -40 C. A guess of all 54 named nodes of the core, taken from the converged solution at tt and 25 C, converged at 8 of the 10 points of the ac bench and failed at ss 25 C and ss -40 C. A guess that holds only where it was fitted is not a reason, so none is in the benches.
+
+   The third looked for a weak state on the ac bench at tt. The bias cell alone on the bench's reference fails, and converges in 11 iterations once its five off power-down switches are removed, or with an ideal 10 uA reference. In a piece of the bias cell of seven transistors (the vcp and vbcm branches with the vbcm power-down switch), convergence depends on that switch's width alone (0.42 and 2 um converge, 1 and 4 um fail), which is the mark of an iteration that wanders, not of a missing bias path. The whole core with every off switch removed still fails. One ota with ideal bias lines and resistive feedback converges in 28 iterations with both of its loops open and fails with either the differential or the common-mode loop closed. Node damping, a 1 TOhm shunt on every node, an ideal reference and 1000 iterations do not converge the core, while dynamic source stepping does (970 iterations at tt), so the solution has no fold along the supply. Newton restarted from the transient fallback's result moved the output offset of one seed by 0.15 mV.
+
+   No degenerate state was found. Plain Newton from the zero guess fails on the core's high-gain loops. The case stays open as op_newton in signoff/pending.
