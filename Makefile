@@ -42,3 +42,4 @@ clean:
 # needs a finished signoff run
 plots:
 	$(PYTHON) -m mellow.plot_response
+	$(PYTHON) -m mellow.plot_datasheet
