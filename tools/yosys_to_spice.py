@@ -243,10 +243,22 @@ def cell_lines(module, modules, library, library_path, namer):
     return lines
 
 
-def convert(netlist_path, cells_path, top=None):
+def reorder_ports(port_nodes, reference_path, top):
+    _, reference, _ = load_module(reference_path, top)
+    _, order = name_nets(reference)
+    if sorted(order) != sorted(port_nodes):
+        missing = sorted(set(order) - set(port_nodes))
+        extra = sorted(set(port_nodes) - set(order))
+        raise NetlistError(f"ports differ from {reference_path}: missing {missing}, extra {extra}")
+    return order
+
+
+def convert(netlist_path, cells_path, top=None, ports_from=None):
     library = read_cell_pins(cells_path)
     top, module, modules = load_module(netlist_path, top)
     namer, port_nodes = name_nets(module)
+    if ports_from is not None:
+        port_nodes = reorder_ports(port_nodes, ports_from, top)
     check_drivers(module, modules, namer)
     body = cell_lines(module, modules, library, cells_path, namer)
     if not body:
@@ -267,6 +279,7 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True, help="SPICE file to write")
     parser.add_argument("--top", help="module to write (default: the one marked top)")
     parser.add_argument("--cells", help="kit cell SPICE file (default: from PDK_ROOT)")
+    parser.add_argument("--ports-from", help="Yosys JSON netlist whose port order the subcircuit keeps")
     args = parser.parse_args(argv)
 
     cells = args.cells
@@ -278,7 +291,7 @@ def main(argv=None):
         cells = os.path.join(pdk_root, KIT_CELLS)
 
     try:
-        text = convert(args.netlist, cells, args.top)
+        text = convert(args.netlist, cells, args.top, args.ports_from)
     except NetlistError as error:
         print(f"yosys_to_spice: {error}", file=sys.stderr)
         return 1
