@@ -1,4 +1,4 @@
-* mellow_biquad: filter_core and the synthesised sequencer
+* mellow_biquad: filter_core and the routed sequencer
 
 .subckt mellow_biquad inp inn outp outn vcm ibias clk en ready vdd vss
 xseq clk en pd pd_b fc clamp clamp_b rst rst_b ready vdd vss sequencer
