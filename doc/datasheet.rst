@@ -107,4 +107,4 @@ In BIAS the bias lines charge, with fc adding current to the heavily loaded vbp 
 Area
 ----
 
-The ota with its cmfb is drawn, one layout for both OTAs, and takes 23,372 um2 (ota.area_um2 from ``signoff run signoff/ota.toml``). The rest of the macro is not drawn, so the macro has no area yet. Its four integrating capacitors are 70.56 um plates, about 20,000 um2 of MIM, and the sequencer's cells take 562 um2 after synthesis.
+The ota with its cmfb is drawn, one layout for both OTAs, and takes 23,372 um2 (ota.area_um2 from ``signoff run signoff/ota.toml``). The rest of the macro is not drawn, so the macro has no area yet. Its four integrating capacitors are 70.56 um plates, about 20,000 um2 of MIM, and the sequencer's cells take 562 um2 after synthesis. Routed by the stock OpenROAD flow, the sequencer is a 47 x 47 um block (2,235 um2) with 707 um2 of cells, tap cells and the buffers of the flow included.

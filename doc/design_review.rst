@@ -46,7 +46,7 @@ The plan was reviewed against the specification and the locked limits before any
      - Anything ahead of the clock gate costs more than the power-down budget
      - costs margin
      - One dlclkp_1 is the only load on clk, with no port or tree buffer
-     - supply bench on the synthesised netlist. The routed netlist comes with the flow, which is not built yet.
+     - supply bench on the routed netlist, whose clock tree sits behind the gate
    * - R8
      - The loop gain at 3f is about 33 dB, not GBW/f, so a model that divides by A(3f) reads 5 dB optimistic
      - costs HD3 margin

@@ -71,3 +71,6 @@ Sense resistor leads too close to a MIM plate
 
 Operating points only through stepping (open)
    The ac, noise, loop and offset benches reach their operating points through gmin or source stepping, and the loop bench at tt and at ff -40 C only through the transient fallback. The starved reference above was one cause at ss. Beyond it, plain Newton iteration fails at every corner even for one OTA with ideal bias lines, and converges once that OTA's common-mode loop is broken, so the loops themselves defeat it. A .nodeset of the five bias lines no longer converges, small guesses of 2 to 9 nodes all fail, and a guess of 21 nodes fitted against vdd converged in 8 of 9 cases but not at ff -40 C, so none is in the benches. Newton restarted from the transient fallback's result moved the output offset of one seed by 0.15 mV. The case stays open as op_newton in signoff/pending.
+
+Routed sequencer with its ports in another order
+   OpenROAD writes the routed module's ports in alphabetical order, while mellow_biquad instantiates the sequencer by position in the order of the RTL. The first conversion of the routed netlist would have put clamp on the clk node and clk on the clamp node. The converter now takes the port order from the synthesised netlist (--ports-from) and stops when the two port lists differ.

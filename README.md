@@ -45,7 +45,9 @@ The crossings of the specification's ranges and 30-seed mismatch of f3db, both p
 
 The operating points of the core benches converge through gmin or source stepping, and the loop bench's at tt and at ff -40 C through ngspice's transient fallback, not by plain Newton iteration (design review C3, listed in signoff/pending).
 
-The model of errors and noise, the sequencer's own bench and flow, and the planted faults of the model and the logic are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
+The sequencer is placed and routed by the stock OpenROAD flow (flow/run_flow.sh, `make seq`) on a 47 x 47 um die, 62 cells and 25 tap cells with 707 um2 in all. At the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate its worst slack is 0.21 ns, a hold path at the fast corner, with no routing, antenna or unrouted-net violation (seq_flow bench through `signoff sim`, extracted wiring of the routed design). The macro benches now carry the routed netlist, clock tree and buffers included. On it the wake bench at tt gave 1.974 us for the differential output and 1.088 us for the common mode, and the supply bench at ff 1.495 uA powered down, against 1.974 us, 1.094 us and 1.493 uA on the synthesised netlist (`signoff sim` of each bench at that corner, extracted ota).
+
+The model of errors and noise, the sequencer's own bench, and the planted faults of the model and the logic are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
 
 ![AC response at the three corners, each at -40, 25 and 85 C, drawn by `make plots` from the ac runs of a signoff run](doc/ac_response.png)
 
@@ -53,7 +55,7 @@ The model of errors and noise, the sequencer's own bench and flow, and the plant
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the build machine, as well as ngspice, xschem, Yosys, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib and pytest.
+The project needs `signoff`, the sign-off command installed on the build machine, as well as ngspice, xschem, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib and pytest.
 
 Run the main job, a 200 kHz tone through the whole macro at the typical corner:
 
@@ -63,7 +65,7 @@ Run the tests (the command that CI runs):
 
     make test
 
-`make all` netlists the xschem cells, synthesises the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. Its last run took 12 minutes on 8 cores (723 s in a fresh clone of commit daf45f9 with an empty HOME), most of it the macro transients with the extracted ota. The run before it, on commit e976382 with the supply bench at trtol 0.2, took 661 s.
+`make all` netlists the xschem cells, synthesises, places and routes the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. Its last run took 12 minutes on 8 cores (723 s in a fresh clone of commit daf45f9 with an empty HOME), most of it the macro transients with the extracted ota. The run before it, on commit e976382 with the supply bench at trtol 0.2, took 661 s.
 
 ## Layout of the project
 
@@ -72,6 +74,7 @@ Run the tests (the command that CI runs):
 | cells/xschem | leaf cells: bias, ota, cmfb, rcnet, wake |
 | spice | filter_core (with filter_open, the same wiring with its loops brought out for the loop bench) and mellow_biquad, hand-written SPICE |
 | rtl | the sequencer in SystemVerilog and its Yosys script |
+| flow | the sequencer's OpenROAD flow: configuration, constraints, run script and the script of the seq_flow bench |
 | benches | ngspice testbenches, one a figure family, and the bench fixtures |
 | mellow | measurement scripts and the plot |
 | sizing | the inversion-level sizing method, its device sweeps and the OTA sizing table |
