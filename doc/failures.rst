@@ -79,3 +79,6 @@ Operating points only through stepping (open)
    The third looked for a weak state on the ac bench at tt. The bias cell alone on the bench's reference fails, and converges in 11 iterations once its five off power-down switches are removed, or with an ideal 10 uA reference. In a piece of the bias cell of seven transistors (the vcp and vbcm branches with the vbcm power-down switch), convergence depends on that switch's width alone (0.42 and 2 um converge, 1 and 4 um fail), which is the mark of an iteration that wanders, not of a missing bias path. The whole core with every off switch removed still fails. One ota with ideal bias lines and resistive feedback converges in 28 iterations with both of its loops open and fails with either the differential or the common-mode loop closed. Node damping, a 1 TOhm shunt on every node, an ideal reference and 1000 iterations do not converge the core, while dynamic source stepping does (970 iterations at tt), so the solution has no fold along the supply. Newton restarted from the transient fallback's result moved the output offset of one seed by 0.15 mV.
 
    No degenerate state was found. Plain Newton from the zero guess fails on the core's high-gain loops. The case stays open as op_newton in signoff/pending.
+
+Routed sequencer with its ports in another order
+   OpenROAD writes the routed module's ports in alphabetical order, while mellow_biquad instantiates the sequencer by position in the order of the RTL. The first conversion of the routed netlist would have put clamp on the clk node and clk on the clamp node. The converter now takes the port order from the synthesised netlist (--ports-from) and stops when the two port lists differ.
