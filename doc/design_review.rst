@@ -100,8 +100,8 @@ The landed filter was run again and its waveforms were read, which found the cas
    * - C2
      - The output stages overpowered the wake clamps, drove the outputs to 1.4 V and then to the low state of R5, and pulled the vcm pin with them
      - blocks wake as a check
-     - Header pmos on the loads and pull-downs on the driver gates keep the output stage off while clamp is high, and the clamps reach the vcm pin through 50 kOhm with 3.6 pF on their side
-     - wake bench in CI with the rows wake_vcm_pin (10 mV, met) and wake_release (800 mV, which an output common mode in the low state would exceed). wake_release is missed by up to 866 mV at ff from a spike toward vdd just after release, and stands in signoff/pending.
+     - In power-down the driver gates are pulled low and the loads are off. In BIAS each driver is diode-connected through two series switches (clamp, pd_b), so the loads run into their own drivers and not through the clamps, and the driver gates sit at their operating point when the clamps release. The clamps reach the vcm pin through 50 kOhm with 3.6 pF on their side. Headers that held the loads off in BIAS left a spike of up to 866 mV at release and were removed (failure notes).
+     - wake bench in CI with the rows wake_vcm_pin (10 mV) and wake_release (800 mV, which an output common mode in the low state would exceed): 5.7 to 6.7 mV and at most 541 mV at ff in the runs of the fourth attempt
    * - C3
      - The core benches' operating points converge only through gmin stepping, source stepping or the transient fallback
      - costs run time, hides weak states

@@ -43,7 +43,9 @@ f3db outside its row at the ends of the temperature range
    With the row run at -40, 25 and 85 C at every corner, the ac bench gave 0.739 MHz at ss with the passives high at 85 C and 1.281 MHz at ff with them low at -40 C (schematic). The kit's RC spread from low to high is about 1.67:1 against the row's 1.667:1, and the body of res_high_po drifts by +0.51e-3/K. Integrator resistors of 0.35 um instead of 0.69 um gain more from the edge bias, which moves against the sheet corner, and brought the spread to 1.672:1 (0.752 and 1.257 MHz), still outside. The kit models the ends of a res_high_po without drift, so R3 and R4 were made of eight 0.35 um segments each, which puts about a third of their value in ends and cuts their drift by as much, while R2 stayed one strip. Q follows R2/sqrt(R3 R4) and so rises with heat, where f0 falls. The ends carry a mismatch of 6.3%/sqrt(w) each in the kit's model, and the f3db sigma over the 30 seeds at tt rose from about 0.5% to 2.1%, so R3 and R4 are now four parallel strings of 32 segments and R2 four strings of four strips, which brought it to 0.44%. R1 is eight segments, so that the gain tracks R3. The nine points now lie from 0.767 to 1.218 MHz (ac bench, schematic), 2.3% and 2.6% inside the limits.
 
 Output stage overpowering the wake clamps
-   During BIAS and CM the output stages drove the clamped outputs to about 1.4 V and then to the low state of R5 for about 0.6 us, and the vcm pin followed (wake bench, schematic). A header pmos on each second-stage load and a pull-down on each driver gate, both driven by clamp, now keep the whole output stage off while the clamps hold. The vcm pin still moved by 24.5 mV at tt, because charge reaches the clamped outputs while the bias lines ramp in BIAS and no output stage absorbs it. The clamps now reach the pin through 50 kOhm with 3.6 pF of MIM on the clamp side, so that charge reaches the pin over about 0.2 us. The pin then moved by less than 1 mV at tt, ss and ff, and after the cmfb's resize (C5) by 5.0 to 5.2 mV (wake bench, extracted ota). At release the loads start before the drivers' gates have risen, so the output common mode rises toward vdd for about 50 ns before the Miller loop takes over, by 865 mV at ff, 822 mV at tt and 718 mV at ss (wake bench, extracted ota) against the 800 mV of the row wake_release. A soft start of the headers through an RC of 14 ns or 27 ns left 784 mV and 764 mV at ff (schematic), one of 85 ns made the common-mode loop ring, and driver footers with the driver gates precharged from a replica coupled 1.5 V onto the clamped outputs through Cc during BIAS and dipped them to 0.16 V at release. None of these is in the design, and the row stands in signoff/pending.
+   During BIAS and CM the output stages drove the clamped outputs to about 1.4 V and then to the low state of R5 for about 0.6 us, and the vcm pin followed (wake bench, schematic). A header pmos on each second-stage load and a pull-down on each driver gate, both driven by clamp, now keep the whole output stage off while the clamps hold. The vcm pin still moved by 24.5 mV at tt, because charge reaches the clamped outputs while the bias lines ramp in BIAS and no output stage absorbs it. The clamps now reach the pin through 50 kOhm with 3.6 pF of MIM on the clamp side, so that charge reaches the pin over about 0.2 us. The pin then moved by less than 1 mV at tt, ss and ff, and after the cmfb's resize (C5) by 5.0 to 5.2 mV (wake bench, extracted ota). At release the loads start before the drivers' gates have risen, so the output common mode rises toward vdd for about 50 ns before the Miller loop takes over, by 865 mV at ff, 822 mV at tt and 718 mV at ss (wake bench, extracted ota) against the 800 mV of the row wake_release. A soft start of the headers through an RC of 14 ns or 27 ns left 784 mV and 764 mV at ff (schematic), one of 85 ns made the common-mode loop ring, and driver footers with the driver gates precharged from a replica coupled 1.5 V onto the clamped outputs through Cc during BIAS and dipped them to 0.16 V at release. None of these is in the design.
+
+   The fourth attempt keeps the output stage running in BIAS with each driver diode-connected. Two lvt switches in series, on clamp and on pd_b, tie each output to its driver gate in BIAS only, the headers are gone, and the driver-gate pull-downs act on pd alone. The loads then run into their own drivers at the drivers' operating point, about 0.55 to 0.75 V, and the clamps carry only the few microamperes that 50 kOhm passes from the vcm pin. At release the driver gates need not rise, and the output common mode moves by 281 mV at tt and 541 mV at ff (wake bench, extracted ota) and by 107 mV at ss (schematic ota). The vcm pin moves by 5.7 to 6.7 mV. The remaining excursion comes from the cmfb, which saturates while the outputs sit below 0.9 V in BIAS and pulls the driver gates down for a while after release.
 
 A wake bench that measured the output common mode twice
    The first wake runs after the clamp repair printed the same excursion for the vcm pin as for the outputs. The deck computed the pin's vector after a vector of its own named vcm, so v(vcm) returned the output common mode. The pin's vector is now taken first.

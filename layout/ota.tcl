@@ -13,8 +13,10 @@ set sizes {
     M3B  pfet_01v8_lvt 20    0.5  2 1
     M10A pfet_01v8     1     0.15 1 1
     M10B pfet_01v8     1     0.15 1 1
-    MHA  pfet_01v8     48    0.15 1 4
-    MHB  pfet_01v8     48    0.15 1 4
+    MDA1 nfet_01v8_lvt 4     0.15 1 1
+    MDA2 nfet_01v8_lvt 4     0.15 1 1
+    MDB1 nfet_01v8_lvt 4     0.15 1 1
+    MDB2 nfet_01v8_lvt 4     0.15 1 1
     M4A  nfet_01v8     10    0.5  2 1
     M4B  nfet_01v8     10    0.5  2 1
     M5A  nfet_01v8     20    2    1 2
@@ -52,14 +54,15 @@ set passives {
 set nets {
     M1A {fp inp tail}   M1B {fn inn tail}
     M2A {fp vbp vdd}    M2B {fn vbp vdd}
-    M7A {outp vbp hp}   M7B {outn vbp hn}
+    M7A {outp vbp vdd}  M7B {outn vbp vdd}
     M3A {gp vcp fp}     M3B {gn vcp fn}
     M10A {fp pd_b vdd}  M10B {fn pd_b vdd}
-    MHA {hp clamp vdd}  MHB {hn clamp vdd}
+    MDA1 {outp clamp da} MDB1 {outn clamp db}
+    MDA2 {da pd_b gp}   MDB2 {db pd_b gn}
     M4A {gp vcn sp}     M4B {gn vcn sn}
     M5A {sp cmi vss}    M5B {sn cmi vss}
     M6A {outp gp vss}   M6B {outn gn vss}
-    M8A {gp clamp vss}  M8B {gn clamp vss}
+    M8A {gp pd vss}     M8B {gn pd vss}
     M0  {tail vbn vss}  M9  {cmi pd vss}
     CM1 {xa vs ctail}   CM2 {xb vcm ctail}
     CM3 {ctail vbcm vss}
@@ -77,9 +80,9 @@ set nets {
 # rows from left to right, each the mirror image of itself about x = 0; F is a substrate fence,
 # DI and DC the dummies of the input pair and of the cmfb pair, :4 puts four gencells in one
 # slot, and a slash stacks passives in one column from the top
-set prow {MHA:4 M10A M3A M2A M2B M7A M7B CM4 CM5 CM6 CM6 CM5 CM4 M7A M7B M2A M2B M3B M10B MHB:4}
-set nrow {M8A M6A M4A M9 M5A M5B M0 CM3 CM7 F DI M1A M1B F DC CM1 CM2
-          CM2 CM1 DC F M1B M1A DI F CM7 CM3 M0 M5A M5B CM8 M4B M6B M8B}
+set prow {M10A M3A M2A M2B M7A M7B CM4 CM5 CM6 CM6 CM5 CM4 M7A M7B M2A M2B M3B M10B}
+set nrow {MDA1 MDA2 M8A M6A M4A M9 M5A M5B M0 CM3 CM7 F DI M1A M1B F DC CM1 CM2
+          CM2 CM1 DC F M1B M1A DI F CM7 CM3 M0 M5A M5B CM8 M4B M6B M8B MDB2 MDB1}
 set crow {CCA RZA CS1/RS1 CS3 CS2/RS2 RZB CCB}
 
 # n-row terminals that leave downwards into the lower channel, or both ways
@@ -88,7 +91,7 @@ set through {M6A:d M6A:g M6B:d M6B:g}
 
 # channel tracks from the top; a pair puts its first net on metal2 and its second on metal4
 # at the same height, over mirrored spans, so that both halves see the same wire
-set upper_tracks {vbp {hp hn} vcp pd_b clamp {fp fn} {gp gn} {outp outn} {xa xb} cmo
+set upper_tracks {vbp {da db} vcp pd_b clamp {fp fn} {gp gn} {outp outn} {xa xb} cmo
                   {inp inn} tail {sp sn} vcn cmi vbn vbcm ctail nd pd}
 set lower_tracks {{vs vcm} {gp gn} {outp outn} {zp zn}}
 

@@ -37,12 +37,12 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=fn}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M7A L=2 W=291.2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=hp}
+C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 520 30 0 1 {name=l11 lab=outp}
 C {lab_pin.sym} 520 0 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M7B L=2 W=291.2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l13 lab=hn}
+C {lab_pin.sym} 720 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 720 30 0 1 {name=l15 lab=outn}
 C {lab_pin.sym} 720 0 0 1 {name=l16 lab=vdd}
@@ -78,12 +78,12 @@ C {lab_pin.sym} 720 330 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 720 300 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M8A L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l41 lab=gp}
-C {lab_pin.sym} 880 300 0 0 {name=l42 lab=clamp}
+C {lab_pin.sym} 880 300 0 0 {name=l42 lab=pd}
 C {lab_pin.sym} 920 330 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 920 300 0 1 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M8B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l45 lab=gn}
-C {lab_pin.sym} 1080 300 0 0 {name=l46 lab=clamp}
+C {lab_pin.sym} 1080 300 0 0 {name=l46 lab=pd}
 C {lab_pin.sym} 1120 330 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1120 300 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 600 0 0 {name=M1A L=0.8 W=166.4 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -140,20 +140,8 @@ C {lab_pin.sym} 500 1230 0 0 {name=l88 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1200 0 0 {name=CCB model=cap_mim_m3_1 W=18 L=18 MF=4 spiceprefix=X}
 C {lab_pin.sym} 700 1170 0 0 {name=l89 lab=zn}
 C {lab_pin.sym} 700 1230 0 0 {name=l90 lab=outn}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MHA L=0.15 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l200 lab=vdd}
-C {lab_pin.sym} 1280 0 0 0 {name=l201 lab=clamp}
-C {lab_pin.sym} 1320 30 0 1 {name=l202 lab=hp}
-C {lab_pin.sym} 1320 0 0 1 {name=l203 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MHB L=0.15 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l204 lab=vdd}
-C {lab_pin.sym} 1480 0 0 0 {name=l205 lab=clamp}
-C {lab_pin.sym} 1520 30 0 1 {name=l206 lab=hn}
-C {lab_pin.sym} 1520 0 0 1 {name=l207 lab=vdd}
-T {off with the clamps, so the loads cannot push current through them into vcm; 10 mV drop at 181 uA} 1335 32 0 0 0.12 0.12 {}
-T {off with the clamps, so the loads cannot push current through them into vcm; 10 mV drop at 181 uA} 1535 32 0 0 0.12 0.12 {}
-T {driver gates held low with the clamps, so the output stage is off while the clamps hold} 935 332 0 0 0.12 0.12 {}
-T {driver gates held low with the clamps, so the output stage is off while the clamps hold} 1135 332 0 0 0.12 0.12 {}
+T {driver gates held low in power-down} 935 332 0 0 0.12 0.12 {}
+T {driver gates held low in power-down} 1135 332 0 0 0.12 0.12 {}
 C {cmfb.sym} 1000 1250 0 0 {name=XCMFB}
 C {lab_pin.sym} 900 1170 0 0 {name=l91 lab=outp}
 C {lab_pin.sym} 900 1210 0 0 {name=l92 lab=outn}
@@ -178,3 +166,25 @@ T {i_d 12, raises the sink resistance at gp} 735 632 0 0 0.12 0.12 {}
 T {i_d 8.2, 6 units of the vbn reference} 135 932 0 0 0.12 0.12 {}
 T {i_d 19, long for flicker noise, small for the cmo pole} 535 932 0 0 0.12 0.12 {}
 T {i_d 19, long for flicker noise, small for the cmo pole} 735 932 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MDA1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l300 lab=outp}
+C {lab_pin.sym} 1280 0 0 0 {name=l301 lab=clamp}
+C {lab_pin.sym} 1320 30 0 1 {name=l302 lab=da}
+C {lab_pin.sym} 1320 0 0 1 {name=l303 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=MDA2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 270 0 1 {name=l304 lab=da}
+C {lab_pin.sym} 1280 300 0 0 {name=l305 lab=pd_b}
+C {lab_pin.sym} 1320 330 0 1 {name=l306 lab=gp}
+C {lab_pin.sym} 1320 300 0 1 {name=l307 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MDB1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l308 lab=outn}
+C {lab_pin.sym} 1480 0 0 0 {name=l309 lab=clamp}
+C {lab_pin.sym} 1520 30 0 1 {name=l310 lab=db}
+C {lab_pin.sym} 1520 0 0 1 {name=l311 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MDB2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l312 lab=db}
+C {lab_pin.sym} 1480 300 0 0 {name=l313 lab=pd_b}
+C {lab_pin.sym} 1520 330 0 1 {name=l314 lab=gn}
+C {lab_pin.sym} 1520 300 0 1 {name=l315 lab=vss}
+T {driver diode-connected in BIAS only (clamp and not pd), so its gate starts at its own operating point and the loads run into the driver, not into the clamps} 1335 32 0 0 0.12 0.12 {}
+T {second switch of the pair, open in power-down so the clamps hold the outputs at vcm with no current} 1335 332 0 0 0.12 0.12 {}
