@@ -135,8 +135,8 @@ The landed filter was run again and its waveforms were read, which found the cas
    * - P2
      - Holding only the drivers off lets the loads push about 200 uA per output through the clamps into vcm
      - blocks the C2 repair
-     - The loads' headers switch off with the drivers
-     - wake bench in CI
+     - In BIAS each driver is diode-connected, so the loads run into their own drivers and the clamps carry only what 50 kOhm passes from the vcm pin (the load headers that first held the loads off are gone, see C2)
+     - wake bench in CI, row wake_vcm_pin
    * - P3
      - A crossing added as a corner of the signed-off configuration puts every locked row on it
      - costs CI time, blocks f3db for good
