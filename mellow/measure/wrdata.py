@@ -81,6 +81,30 @@ def read(path, scale=None, min_points=2):
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
 
+    return _parse(path, lines, scale, min_points)
+
+
+def read_blocks(path, count, scale=None, min_points=2):
+    """Read a file that ngspice appended count times (set appendwrite), one Record a block."""
+    path = Path(path)
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+
+    starts = [number for number, line in enumerate(lines)
+              if line.split() and not _is_number(line.split()[0])]
+    if len(starts) != count:
+        raise MeasureError(f"{path.name}: {len(starts)} blocks, {count} expected")
+    if starts[0] != 0:
+        raise MeasureError(f"{path.name}: no header line of vector names before line {starts[0] + 1}")
+    ends = starts[1:] + [len(lines)]
+    return [_parse(path, lines[start:end], scale, min_points) for start, end in zip(starts, ends)]
+
+
+def _parse(path, lines, scale, min_points):
+    lines = list(lines)
     while lines and not lines[-1].strip():
         lines.pop()
     if not lines:
