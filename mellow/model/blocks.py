@@ -65,7 +65,7 @@ class Polynomial:
     box: tuple
 
     def __call__(self, first, second, linear=True):
-        total = 0.0
+        total = np.zeros(np.broadcast(first, second).shape)
         for (a, b), value in self.coefficients.items():
             if a + b == 0 or (a + b == 1 and not linear):
                 continue
