@@ -90,7 +90,7 @@ def test_third_harmonic_of_an_output_cubic(cubic):
     stages = [analysis.Stages(first, linear_stage(-ota.gm2 / 2, -ota.g2 / 2)),
               analysis.Stages(first, second)]
     frequency, amplitude = 200e3, 0.4
-    output, fit = analysis.tone(biquad, stages, stages, frequency, amplitude)
+    output, fit, _ = analysis.tone(biquad, stages, stages, frequency, amplitude)
     assert fit == "inner"
 
     fundamental = biquad.solve(2j * np.pi * frequency, amplitude / 2)
@@ -109,7 +109,7 @@ def test_gate_cubic_lands_on_the_driver_gate():
     plain = linear_stage(-ota.gm1 / 2, -ota.g1 / 2)
     second = linear_stage(-ota.gm2 / 2, -ota.g2 / 2)
     stages = [analysis.Stages(plain, second), analysis.Stages(first, second)]
-    output, _ = analysis.tone(biquad, stages, stages, 200e3, 0.4)
+    output, _, _ = analysis.tone(biquad, stages, stages, 200e3, 0.4)
 
     fundamental = biquad.solve(2j * np.pi * 200e3, 0.2)
     # the ota's inp pin is the far side of its summing node

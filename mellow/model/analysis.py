@@ -10,7 +10,7 @@ currents settle.
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, root
 
 from mellow.measure import MeasureError
 from mellow.model.network import O1, O2, S1, S2, X1, X2
@@ -70,7 +70,7 @@ def integrated_noise(biquad, noises, temperature, low=1e3, high=1e6, points=400)
 
 @dataclass
 class Stages:
-    """Static currents of both stages of one ota: i1(vid, vx) and i2(vx, vo)."""
+    """Static currents of both stages of one ota: i1(vid, vx) and i2(vx, vo), polynomials or grids."""
 
     first: object
     second: object
@@ -82,84 +82,124 @@ def controls(voltages, nodes):
     return -2 * voltages[summing], 2 * voltages[gate], 2 * voltages[output]
 
 
-def balance(biquad, stages, base, tones, harmonics, samples=None):
+def balance(biquad, stages, base, tones, harmonics, guess=None):
     """Half-circuit node phasors at every harmonic of base for source half-voltage phasors in tones.
 
-    tones maps a harmonic number to its phasor. Returns (phasors, in_box), phasors
-    an array of (harmonics + 1, nodes). in_box says whether every stage input stayed
-    inside the box of the fits used.
+    tones maps a harmonic number to its phasor. Returns (phasors, in_box, guess),
+    phasors an array of (harmonics + 1, nodes), in_box whether every stage input
+    stayed inside its fit's box. Fixed-point passes settle weak distortion to
+    numerical precision; stronger distortion falls back to Newton's method from
+    guess, the solution at a nearby level.
     """
-    samples = samples or 1 << int(np.ceil(np.log2(16 * harmonics)))
-    matrices = [None] + [biquad.matrix(2j * np.pi * base * k) for k in range(1, harmonics + 1)]
-    drive = np.zeros((harmonics + 1, 7), dtype=complex)
+    samples = 1 << int(np.ceil(np.log2(16 * harmonics)))
+    size = (harmonics + 1, 7)
+    matrices = [np.eye(7)] + [biquad.matrix(2j * np.pi * base * k) for k in range(1, harmonics + 1)]
+    drive = np.zeros(size, dtype=complex)
     for k, phasor in tones.items():
         drive[k, 0] = phasor / biquad.source_resistance
-    phasors = np.zeros((harmonics + 1, 7), dtype=complex)
-    for k in range(1, harmonics + 1):
-        phasors[k] = np.linalg.solve(matrices[k], drive[k])
-
     phase = np.exp(2j * np.pi * np.outer(np.arange(harmonics + 1), np.arange(samples)) / samples)
-    in_box = True
-    for _ in range(ITERATIONS):
-        # node waveforms over one base period
+
+    def injected(phasors):
         waves = (phasors.T @ phase).real
-        injected = np.zeros_like(drive)
-        in_box = True
+        currents = np.zeros(size, dtype=complex)
+        inside = True
         for ota, nodes in zip(stages, OTA_NODES):
             vid, vx, vo = controls(waves, nodes)
-            in_box &= ota.first.inside(vid, vx) and ota.second.inside(vx, vo)
+            inside &= bool(ota.first.inside(vid, vx) and ota.second.inside(vx, vo))
             for polynomial, node, (a, b) in ((ota.first, nodes[1], (vid, vx)), (ota.second, nodes[2], (vx, vo))):
-                current = polynomial(a, b, linear=False)
-                spectrum = 2 * np.fft.fft(current)[:harmonics + 1] / samples
-                injected[1:, node] += spectrum[1:]
-        updated = np.zeros_like(phasors)
+                spectrum = 2 * np.fft.fft(polynomial(a, b, linear=False))[:harmonics + 1] / samples
+                currents[1:, node] += spectrum[1:]
+        return currents, inside
+
+    def solve(currents):
+        result = np.zeros(size, dtype=complex)
         for k in range(1, harmonics + 1):
-            updated[k] = np.linalg.solve(matrices[k], drive[k] + injected[k])
+            result[k] = np.linalg.solve(matrices[k], drive[k] + currents[k])
+        return result
+
+    phasors = solve(np.zeros(size, dtype=complex))
+    for _ in range(ITERATIONS):
+        currents, inside = injected(phasors)
+        updated = solve(currents)
         change = np.max(np.abs(updated - phasors))
         phasors = updated
-        if change < TOLERANCE * max(np.max(np.abs(phasors)), 1e-30):
-            return phasors, in_box
-    raise MeasureError(f"harmonic balance did not settle in {ITERATIONS} passes")
+        if not np.all(np.isfinite(phasors)):
+            break
+        if change < TOLERANCE * np.max(np.abs(phasors)):
+            return phasors, inside
+
+    def residual(vector):
+        trial = np.zeros(size, dtype=complex)
+        trial[1:] = (vector[:vector.size // 2] + 1j * vector[vector.size // 2:]).reshape(harmonics, 7)
+        currents, _ = injected(trial)
+        error = np.array([matrices[k] @ trial[k] - drive[k] - currents[k] for k in range(1, harmonics + 1)])
+        error = error.ravel() * biquad.source_resistance
+        return np.concatenate([error.real, error.imag])
+
+    start = guess if guess is not None else solve(np.zeros(size, dtype=complex))
+    flat = start[1:].ravel()
+    result = root(residual, np.concatenate([flat.real, flat.imag]), method="hybr",
+                  options={"xtol": 1e-12, "maxfev": 200 * flat.size})
+    scale = np.max(np.abs(drive)) * biquad.source_resistance
+    if not result.success or np.max(np.abs(result.fun)) > 1e-9 * scale:
+        raise MeasureError(f"harmonic balance did not settle: {result.message}")
+    phasors = np.zeros(size, dtype=complex)
+    phasors[1:] = (result.x[:flat.size] + 1j * result.x[flat.size:]).reshape(harmonics, 7)
+    return phasors, injected(phasors)[1]
 
 
-def pick(stages_inner, stages_whole, run):
-    """Run with the inner fits, and again with the whole fits where a signal leaves the inner box."""
-    phasors, in_box = run(stages_inner)
-    if in_box:
+def pick(inner, grid, run):
+    """Run with the inner fits, or with the grids where a signal leaves the inner box."""
+    phasors, inside = run(inner)
+    if inside:
         return phasors, "inner"
-    phasors, in_box = run(stages_whole)
-    return phasors, ("whole" if in_box else "outside")
+    phasors, inside = run(grid)
+    return phasors, ("grid" if inside else "outside")
 
 
-def tone(biquad, inner, whole, frequency, amplitude, harmonics=7):
-    """Output harmonics (differential phasors) of a tone of differential peak amplitude at the mixer."""
-    phasors, fit = pick(inner, whole, lambda stages: balance(
-        biquad, stages, frequency, {1: amplitude / 2}, harmonics))
-    return 2 * phasors[:, O2], fit
+def tone(biquad, inner, grid, frequency, amplitude, harmonics=7, guess=None):
+    """Output harmonics (differential phasors) of a tone of differential peak amplitude at the mixer.
+
+    Also returns which fits held the signal and the node phasors, a guess for the next level.
+    """
+    phasors, fit = pick(inner, grid, lambda stages: balance(
+        biquad, stages, frequency, {1: amplitude / 2}, harmonics, guess))
+    return 2 * phasors[:, O2], fit, phasors
 
 
-def two_tone(biquad, inner, whole, first, second, amplitude, spacing):
-    """IM3 of two equal tones at first and second (multiples of spacing), each of differential peak amplitude."""
+def two_tone(biquad, inner, grid, first, second, amplitude, spacing, guess=None):
+    """IM3 (dBc) of two equal tones at first and second, multiples of spacing, each of differential peak amplitude."""
     low, high = int(round(first / spacing)), int(round(second / spacing))
     harmonics = 3 * high + 2
-    phasors, fit = pick(inner, whole, lambda stages: balance(
-        biquad, stages, spacing, {low: amplitude / 2, high: amplitude / 2}, harmonics))
+    phasors, fit = pick(inner, grid, lambda stages: balance(
+        biquad, stages, spacing, {low: amplitude / 2, high: amplitude / 2}, harmonics, guess))
     output = 2 * phasors[:, O2]
     wanted = min(abs(output[low]), abs(output[high]))
     products = max(abs(output[2 * low - high]), abs(output[2 * high - low]))
-    return 20 * np.log10(products / wanted), fit
+    return 20 * np.log10(products / wanted), fit, phasors
 
 
-def sndr(biquad, inner, whole, frequency, amplitudes, noise_rms, band=1e6):
-    """SNDR (dB) and signal (Vrms) of a tone at each amplitude; harmonics up to band count as distortion."""
+def sndr(biquad, inner, grid, frequency, amplitudes, noise_rms, band=1e6):
+    """(amplitude, signal Vrms, SNDR dB, in-band THD dBc) of a tone at each rising amplitude.
+
+    Harmonics up to band count as distortion. The sweep ends at the first level
+    that leaves the grids or that harmonic balance cannot settle.
+    """
     result = []
+    guess = None
+    previous = None
     for amplitude in amplitudes:
-        output, fit = tone(biquad, inner, whole, frequency, amplitude)
+        try:
+            start = None if guess is None else guess * (amplitude / previous)
+            output, fit, guess = tone(biquad, inner, grid, frequency, amplitude, guess=start)
+        except MeasureError:
+            break
         if fit == "outside":
             break
+        previous = amplitude
         signal = abs(output[1]) ** 2 / 2
         harmonics = [k for k in range(2, len(output)) if k * frequency <= band * (1 + 1e-9)]
         distortion = sum(abs(output[k]) ** 2 / 2 for k in harmonics)
         result.append((amplitude, np.sqrt(signal), 10 * np.log10(signal / (noise_rms ** 2 + distortion)),
-                       10 * np.log10(distortion / signal) if distortion > 0 else -np.inf))
+                       10 * np.log10(distortion / signal)))
     return result

@@ -52,10 +52,11 @@ def build(folder, header, netlist, dc_options=DC_OPTIONS):
     dc_run = runs.simulate("ota_dc", folder, header, netlist, params=point, options=dc_options)
 
     passives = blocks.passives(passive_run / "passives.txt")
-    first_inner, first_whole, first_residual, _ = blocks.stage(
-        dc_run / "stage1.txt", ("vid", "vxd", "i1"), blocks.STAGE1_SCALES)
-    second_inner, second_whole, second_residual, _ = blocks.stage(
-        dc_run / "stage2.txt", ("vxd", "vod", "i2"), blocks.STAGE2_SCALES)
+    first_inner, first_residual = blocks.stage(dc_run / "stage1.txt", ("vid", "vxd", "i1"), blocks.STAGE1_SCALES)
+    second_inner, second_residual = blocks.stage(dc_run / "stage2.txt", ("vxd", "vod", "i2"), blocks.STAGE2_SCALES)
+    first_grid = blocks.grid(dc_run / "grid1.txt", ("vid", "vxd", "i1"), blocks.GRID_ROWS, first_inner)
+    second_grid = blocks.grid(dc_run / "grid2.txt", ("vxd", "vod", "i2"), blocks.GRID_ROWS, second_inner,
+                              swept=1)
 
     gain = wrdata.read(ac_run / "ota_gain.txt", scale="frequency", min_points=10)
     zout = wrdata.read(ac_run / "ota_zout.txt", scale="frequency", min_points=10)
@@ -70,7 +71,7 @@ def build(folder, header, netlist, dc_options=DC_OPTIONS):
     return {
         "biquad": Biquad(passives, ota, ota),
         "inner": [analysis.Stages(first_inner, second_inner)] * 2,
-        "whole": [analysis.Stages(first_whole, second_whole)] * 2,
+        "grid": [analysis.Stages(first_grid, second_grid)] * 2,
         "noise": [noise, noise],
         "ota": ota,
         "open_loop": (a0, unity, margin),
@@ -102,25 +103,32 @@ def measure(argv=None):
     filter_run = runs.simulate("filter", folder, header, netlist)
     f3db_mhz, noise_rms, hd3_dbc, vppd = transistor_figures(filter_run, temperature)
 
-    biquad, inner, whole = model["biquad"], model["inner"], model["whole"]
-    output, fit = analysis.tone(biquad, inner, whole, TONE, AMPLITUDE)
+    biquad, inner, grid = model["biquad"], model["inner"], model["grid"]
+    output, fit, _ = analysis.tone(biquad, inner, grid, TONE, AMPLITUDE)
     if fit != "inner":
         raise MeasureError(f"the hd3 tone leaves the inner fit of a stage ({fit})")
     model_hd3 = 20 * math.log10(abs(output[3]) / abs(output[1]))
     model_noise = analysis.integrated_noise(biquad, model["noise"], temperature)
     model_f3db = analysis.f3db(biquad) / 1e6
 
-    sweep = analysis.sndr(biquad, inner, whole, TONE, AMPLITUDE * 10 ** (LEVELS / 20), model_noise)
+    sweep = analysis.sndr(biquad, inner, grid, TONE, AMPLITUDE * 10 ** (LEVELS / 20), model_noise)
     if len(sweep) < 2:
         raise MeasureError("the SNDR sweep left the fitted range at its first levels")
     im3 = []
+    guess = None
     for level in LEVELS:
         amplitude = AMPLITUDE / 2 * 10 ** (level / 20)
-        value, span = analysis.two_tone(biquad, inner, whole, *IM3_TONES, amplitude, IM3_SPACING)
+        try:
+            start = None if guess is None else guess * amplitude / im3[-1][1]
+            value, span, guess = analysis.two_tone(biquad, inner, grid, *IM3_TONES, amplitude, IM3_SPACING, start)
+        except MeasureError:
+            break
         if span == "outside":
             break
         im3.append((level, amplitude, value))
-    im3_dbc, span = analysis.two_tone(biquad, inner, whole, *IM3_TONES, AMPLITUDE / 2, IM3_SPACING)
+    im3_dbc, span, _ = analysis.two_tone(biquad, inner, grid, *IM3_TONES, AMPLITUDE / 2, IM3_SPACING)
+    if span != "inner":
+        raise MeasureError(f"the two tones leave the inner fit of a stage ({span})")
     write_curves(folder, sweep, im3)
 
     ota = model["ota"]
@@ -134,7 +142,6 @@ def measure(argv=None):
         ("model_vppd_out", 2 * abs(output[1])),
         ("sndr_peak_db", peak[2]),
         ("model_sndr_peak_vrms", peak[1]),
-        ("model_sndr_overload_vrms", sweep[-1][1]),
         ("im3_dbc", im3_dbc),
         ("model_f3db_mhz", model_f3db),
         ("transistor_f3db_mhz", f3db_mhz),

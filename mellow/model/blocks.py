@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
 from scipy.optimize import least_squares
 
 from mellow.measure import MeasureError, wrdata
@@ -10,11 +11,13 @@ from mellow.model.network import OtaLinear, Passives
 
 PORTS = ("inp", "inn", "sum1p", "sum1n", "o1p", "o1n", "sum2p", "sum2n", "o2p", "o2n")
 
-# stage sweeps: ota_dc.sp runs eight lines a stage, t from -1 to 1, at these differential scales
+# stage sweeps: ota_dc.sp runs eight lines a stage, t from -1 to 1, at these differential scales,
+# and a grid of thirteen rows a stage over the whole swing
 LINES = 8
 STAGE1_SCALES = (0.03, 0.12)
 STAGE2_SCALES = (0.12, 1.2)
 DEGREE = 7
+GRID_ROWS = 13
 
 # the inner fit covers this share of each scale
 INNER = 0.5
@@ -100,15 +103,54 @@ def fit_stage(first, second, current, scales, share, degree=DEGREE):
 
 
 def stage(path, names, scales):
-    """Inner and whole fits of one stage from its eight lines."""
+    """The inner fit of one stage from its eight lines, and its largest residual."""
     blocks = wrdata.read_blocks(path, LINES, min_points=9)
     first, second, current = (np.concatenate([block.real(name) for block in blocks]) for name in names)
     for value, scale, name in zip((first, second), scales, names):
         if np.max(np.abs(value)) < 0.99 * scale:
             raise MeasureError(f"{path}: {name} reaches {np.max(np.abs(value)):.4g}, the sweep is {scale:.4g}")
-    inner, inner_residual = fit_stage(first, second, current, scales, INNER)
-    whole, whole_residual = fit_stage(first, second, current, scales, 1.0)
-    return inner, whole, inner_residual, whole_residual
+    return fit_stage(first, second, current, scales, INNER)
+
+
+class Grid:
+    """Bicubic spline of a stage current over a grid of rows, less the linear part of a polynomial."""
+
+    def __init__(self, first, second, current, linear):
+        self.spline = RectBivariateSpline(first, second, current, kx=3, ky=3, s=0)
+        self.offset = float(self.spline.ev(0.0, 0.0))
+        self.linear = linear
+        self.box = (float(first[-1]), float(second[-1]))
+
+    def __call__(self, first, second, linear=True):
+        total = self.spline.ev(first, second) - self.offset
+        if not linear:
+            total = total - self.linear.slope(0) * first - self.linear.slope(1) * second
+        return total
+
+    def inside(self, first, second):
+        return np.max(np.abs(first)) <= self.box[0] and np.max(np.abs(second)) <= self.box[1]
+
+
+def grid(path, names, rows, linear, swept=0):
+    """The coarse grid of one stage over (names[0], names[1]); each row sweeps names[swept]."""
+    blocks = wrdata.read_blocks(path, rows, min_points=5)
+    fixed = 1 - swept
+    sweep = blocks[0].real(names[swept])
+    table = np.empty((len(sweep), rows))
+    levels = np.empty(rows)
+    for column, block in enumerate(blocks):
+        values = block.real(names[fixed])
+        if not np.allclose(block.real(names[swept]), sweep, atol=1e-9) or np.ptp(values) > 1e-9:
+            raise MeasureError(f"{path}: row {column + 1} does not lie on the grid")
+        levels[column] = values[0]
+        table[:, column] = block.real(names[2])
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(sweep) <= 0):
+        raise MeasureError(f"{path}: the grid is not in ascending order")
+    if not np.isclose(sweep[0], -sweep[-1]) or not np.isclose(levels[0], -levels[-1]):
+        raise MeasureError(f"{path}: the grid is not centred on the operating point")
+    if swept == 0:
+        return Grid(sweep, levels, table, linear)
+    return Grid(levels, sweep, table.T, linear)
 
 
 def two_pole(frequency, values):
