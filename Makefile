@@ -6,7 +6,7 @@ CELLS := bias cmfb ota rcnet wake
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists test tone signoff clean plots
+.PHONY: all netlists test tone signoff clean plots model model-plots
 
 all: netlists seq ota-sizes layout
 
@@ -42,3 +42,13 @@ clean:
 # needs a finished signoff run
 plots:
 	$(PYTHON) -m mellow.plot_response
+
+# the model bench at tt, and the datasheet's plots from its curves
+MODEL_OUT ?= build/sim/model_tt
+
+model: all
+	signoff sim signoff/mellow_biquad.toml model --corner tt --out $(MODEL_OUT)
+
+model-plots:
+	@test -f $(MODEL_OUT)/spec/model/tt/model_sndr.txt || { echo "model-plots: run make model first" >&2; exit 1; }
+	$(PYTHON) -m mellow.model.plot --run $(MODEL_OUT)/spec/model/tt

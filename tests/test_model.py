@@ -190,3 +190,10 @@ def test_resistor_noise_of_the_ideal_network():
     kt4 = 4 * analysis.BOLTZMANN * 298.15
     expected = 2 * kt4 * ((RS + R1) * (R3 / (RS + R1)) ** 2 + R3)
     assert density == pytest.approx(expected, rel=1e-3)
+
+
+def test_plot_of_a_missing_curve_fails(tmp_path, capsys):
+    from mellow.model import plot
+    assert plot.main(["--run", str(tmp_path), "--sndr", str(tmp_path / "a.png"),
+                      "--im3", str(tmp_path / "b.png")]) == 1
+    assert "model_sndr.txt" in capsys.readouterr().err
