@@ -104,7 +104,18 @@ While en is low the macro is powered down. The bias lines, the driver gates and 
 
 In BIAS the bias lines charge, with fc adding current to the heavily loaded vbp line, while the output stages stay off. In CM the clamps open, the output stages start, and each OTA sits in unity feedback across its shorted capacitor while its common-mode loop settles. In SETTLE the filter settles from zero charge before ready rises. A power-up with en already high reaches RUN through the same order from any state, and a RUN state whose outputs are not the RUN outputs starts again from OFF.
 
-Area
-----
+Linearity and noise
+-------------------
+
+At tt the transistor run of filter_core gives -119.3 dBc of HD3 at 0.8 Vppd and 200 kHz, and 99.3 uVrms of output noise from 1 kHz to 1 MHz (.noise estimate). The model of errors and noise (doc/model.rst), built from block runs at the same corner, gives -117.9 dBc and 99.3 uVrms, a peak SNDR of 78.8 dB at 2.54 Vppd, and -105.2 dBc of IM3 for two tones at 400 kHz and 500 kHz of 0.405 Vppd each. Poly and MIM nonlinearity are not in these figures, because the kit's ngspice models leave them out.
+
+.. figure:: model_sndr.png
+
+   SNDR of a 200 kHz tone against the differential output, from the model at tt.
+
+.. figure:: model_im3.png
+
+   Two-tone IM3 against each tone's level at the mixer, from the model at tt.
+
 
 The ota with its cmfb is drawn, one layout for both OTAs, and takes 23,372 um2 (ota.area_um2 from ``signoff run signoff/ota.toml``). The rest of the macro is not drawn, so the macro has no area yet. Its four integrating capacitors are 70.56 um plates, about 20,000 um2 of MIM, and the sequencer's cells take 562 um2 after synthesis.

@@ -51,7 +51,7 @@ The plan was reviewed against the specification and the locked limits before any
      - The loop gain at 3f is about 33 dB, not GBW/f, so a model that divides by A(3f) reads 5 dB optimistic
      - costs HD3 margin
      - Second stage budgeted at -41 dBc open loop, and the model is to solve the network's nodal equations
-     - hd3 bench in CI. The model and its nodal test are not built yet.
+     - hd3 bench in CI, and the model bench in CI at tt, which solves the half circuit's nodal equations with each OTA's two stages and compares its HD3 with a transient of filter_core (1.4 dB apart at tt, doc/model.rst). tests/test_model.py checks the network against the closed form with ideal and with finite-gain OTAs.
    * - R9
      - The second-pole budget left out the driver's own capacitance
      - pm_diff at risk
@@ -76,7 +76,7 @@ The plan was reviewed against the specification and the locked limits before any
      - hd3_error_db and cm_error_mv have only an upper limit, so a model 5 dB optimistic or an output common mode stuck at 0.1 V would pass
      - blocks two rows as checks
      - cm_error_mv is an absolute value, printed only when the settled differential output also matches the 200 mV input within 10 mV. hd3_error_db must be the magnitude of model minus transistor HD3
-     - startup measurement tests with errors of both signs and a stuck differential output. The model is not built yet, and its pending row carries the rule.
+     - startup measurement tests with errors of both signs and a stuck differential output. The model bench prints hd3_error_db as the magnitude of model minus transistor HD3, and model_hd3_dbc and transistor_hd3_dbc beside it.
 
 Review of the first landing
 ---------------------------

@@ -150,7 +150,10 @@ def balance(biquad, stages, base, tones, harmonics, guess=None):
 
 def pick(inner, grid, run):
     """Run with the inner fits, or with the grids where a signal leaves the inner box."""
-    phasors, inside = run(inner)
+    try:
+        phasors, inside = run(inner)
+    except MeasureError:
+        inside = False
     if inside:
         return phasors, "inner"
     phasors, inside = run(grid)

@@ -45,11 +45,15 @@ The crossings of the specification's ranges and 30-seed mismatch of f3db, both p
 
 The operating points of the core benches converge through gmin or source stepping, and the loop bench's at tt and at ff -40 C through ngspice's transient fallback, not by plain Newton iteration (design review C3, listed in signoff/pending).
 
-The model of errors and noise, the sequencer's own bench and flow, and the planted faults of the model and the logic are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
+The model of errors and noise (doc/model.rst) is the command bench `model`, which runs at tt. It was run on its own with `signoff sim signoff/mellow_biquad.toml model --corner tt` in 2 min 16 s on one core, after the run of the table above, with the extracted ota and the other blocks from their schematics. Its HD3 at the hd3 bench's tone and level is -117.92 dBc against -119.33 dBc from its own transient of filter_core, 1.40 dB apart against the row's 3 dB. Its f3db is 0.9553 MHz (filter_core 0.9559 MHz), its output noise 99.32 uVrms (99.34 uVrms), its peak SNDR 78.8 dB at 2.54 Vppd against the stretch row's 70 dB, and its two-tone IM3 -105.2 dBc. The planted circuit fault that moves the model's figures is bias_mn1_decade.
+
+The sequencer's own bench and flow and the planted logic fault are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
 
 ![AC response at the three corners, each at -40, 25 and 85 C, drawn by `make plots` from the ac runs of a signoff run](doc/ac_response.png)
 
 ![The drawn ota with its cmfb, rendered by `make layout-png`](doc/ota_layout.png)
+
+![SNDR of a 200 kHz tone against output level, from the model at tt, drawn by `make model-plots` after `make model`](doc/model_sndr.png)
 
 ## Use
 
@@ -63,7 +67,7 @@ Run the tests (the command that CI runs):
 
     make test
 
-`make all` netlists the xschem cells, synthesises the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. Its last run took 12 minutes on 8 cores (723 s in a fresh clone of commit daf45f9 with an empty HOME), most of it the macro transients with the extracted ota. The run before it, on commit e976382 with the supply bench at trtol 0.2, took 661 s.
+`make all` netlists the xschem cells, synthesises the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make model` runs the model bench at tt into build/sim/model_tt, and `make model-plots` draws doc/model_sndr.png and doc/model_im3.png from it. `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. Its last run took 12 minutes on 8 cores (723 s in a fresh clone of commit daf45f9 with an empty HOME), most of it the macro transients with the extracted ota. The run before it, on commit e976382 with the supply bench at trtol 0.2, took 661 s.
 
 ## Layout of the project
 
@@ -72,8 +76,8 @@ Run the tests (the command that CI runs):
 | cells/xschem | leaf cells: bias, ota, cmfb, rcnet, wake |
 | spice | filter_core (with filter_open, the same wiring with its loops brought out for the loop bench) and mellow_biquad, hand-written SPICE |
 | rtl | the sequencer in SystemVerilog and its Yosys script |
-| benches | ngspice testbenches, one a figure family, and the bench fixtures |
-| mellow | measurement scripts and the plot |
+| benches | ngspice testbenches, one a figure family, the model's block decks (benches/model) and the bench fixtures |
+| mellow | measurement scripts, the model of errors and noise (mellow/model) and the plots |
 | sizing | the inversion-level sizing method, its device sweeps and the OTA sizing table |
 | records | decks of the recorded design-review runs, and the crossing and mismatch configurations |
 | layout | the Magic script that draws the ota with its cmfb (`make layout`), and the script that renders doc/ota_layout.png (`make layout-png`) |
