@@ -25,7 +25,7 @@ Every parameter comes from a run of the drawn OTA (its extraction, since the ota
      - Value at tt
    * - gm1, g1, gm2, g2
      - slopes of the stage fits at the operating point (``ota_dc.sp``)
-     - 1.396 mS, 1.06 uS, 4.53 mS, 72.8 uS per half circuit
+     - 0.698 mS, 0.532 uS, 2.263 mS, 36.4 uS in the half circuit
    * - cc, rz, cx, co
      - least-squares fit of the model's open-loop gain and output impedance to the ac runs from 1 kHz to 300 MHz (``ota_ac.sp``)
      - 2.73 pF, 890 Ohm, 0.34 pF, 1.06 pF
@@ -91,6 +91,30 @@ Results at tt
      -
 
 Without the first stage's nonlinearity the model gives -115.6 dBc, and without the second stage's -128.3 dBc (same run, stages linearised one at a time), so the second stage dominates and the first stage's distortion cancels part of it. The SNDR peaks 10 dB above the hd3 level and falls to 67 dB at 12 dB, where the second stage's output reaches the edge of its grid.
+
+The bench was also run once at the other two corners with ``signoff sim signoff/mellow_biquad.toml model --corner ss_n40C_1v62`` (31 s) and ``--corner ff_85C_1v98`` (2 min 11 s), outside CI, where its rows do not run.
+
+.. list-table:: Model against filter_core at the other corners
+   :header-rows: 1
+
+   * - Corner
+     - HD3, model and transistors (dBc)
+     - hd3_error_db
+     - f3db, model and transistors (MHz)
+     - noise, model and transistors (uVrms)
+     - peak SNDR (dB)
+   * - ss_n40C_1v62
+     - -120.07, -121.53
+     - 1.47
+     - 0.7808, 0.7812
+     - 87.75, 87.81
+     - 78.67
+   * - ff_85C_1v98
+     - -117.12, -117.08
+     - 0.04
+     - 1.1994, 1.2005
+     - 110.56, 110.58
+     - 77.88
 
 .. figure:: model_sndr.png
 

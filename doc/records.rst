@@ -213,3 +213,23 @@ Mismatch on the whole filter
      - 6.4
 
 No seed misses a row. With R2, R3 and R4 each a single string the f3db sigma was 0.0203 MHz, because the ends of the 0.35 um segments carry a mismatch of 6.3%/sqrt(w) each in the kit's model. Four parallel strings average it, and the sigma fell to 0.0044 MHz. The output common mode's excursion after release exceeds the 800 mV of its row at every seed, as it does without mismatch (signoff/pending).
+
+Numerical floor of the model's sweeps
+-------------------------------------
+
+The model's distortion comes from its DC sweeps of the two OTA stages, so their numerical floor must lie far below the -117 dBc that the model is compared with. ``make -f mk/records.mk records-model-floor`` builds the model twice at tt from ``records/model_floor.toml``, once with the model bench's sweep tolerances (reltol 1e-6, vntol 1e-10, abstol 1e-14) and once with each tightened tenfold (reltol 1e-7, vntol 1e-11, abstol 1e-15), and runs the transistor transient of filter_core at its default tolerances and at reltol 1e-6. The run took 4 min 31 s on one core. The OTA is the extraction of the drawn ota, every other block its schematic. The target writes ``build/records/model_floor/model_floor.txt``, and the runs are under ``build/records/model_floor/model_floor/spec/model_floor/tt``.
+
+.. list-table:: Numerical floor at tt (records/model_floor.toml, extracted ota)
+   :header-rows: 1
+
+   * - Figure
+     - Bench tolerances
+     - Tightened
+   * - model HD3 at 0.8 Vppd, 200 kHz (dBc)
+     - -117.92
+     - -117.92
+   * - transistor HD3 of filter_core (dBc)
+     - -119.33
+     - -119.33
+
+The third harmonic of the two models differs by -234.0 dBc of the fundamental (model_floor_dbc), and the transistor figure moved by 0.001 dB. A first attempt at reltol 1e-8, vntol 1e-12 and abstol 1e-16 failed: one point of a first-stage line found no operating point, with source stepping and the transient fallback both failing at the bench's reference mirror, and the bench stopped with an error. Runs by hand of the same transient of filter_core, outside the target, at reltol 1e-5, at reltol 1e-6, and at reltol 1e-6 with a 2 ns step limit, gave -119.328, -119.327 and -119.333 dBc against -119.326 dBc.

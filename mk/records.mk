@@ -17,7 +17,7 @@ rec_saved_goal := $(.DEFAULT_GOAL)
 
 .PHONY: records records-r5 records-r11 records-netlists records-clean
 
-records: records-r5 records-r11 records-crossings records-mismatch
+records: records-r5 records-r11 records-crossings records-mismatch records-model-floor
 
 records-r5: $(REC_R5)
 	@for corner in $(REC_CORNERS); do echo "r5 $$corner"; cat $(REC_BUILD)/r5_$$corner/figures.txt; done
@@ -92,3 +92,9 @@ REC_MISMATCH_BENCHES ?= ac loop wake
 
 records-mismatch: records-netlists
 	$(call rec_sim,mismatch,records/mismatch.toml,$(REC_MISMATCH_BENCHES),--corner tt --samples 30,row .*mismatch)
+
+# the model's block runs at tighter tolerances, against the model bench's own
+.PHONY: records-model-floor
+
+records-model-floor: records-netlists
+	$(call rec_sim,model_floor,records/model_floor.toml,model_floor,--corner tt -j 1,model_floor )

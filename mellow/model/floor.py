@@ -10,7 +10,7 @@ from mellow.model import analysis, bench, runs
 
 PROG = "mellow.model.floor"
 
-TIGHT_DC = "reltol=1e-8 vntol=1e-12 abstol=1e-16"
+TIGHT_DC = "reltol=1e-7 vntol=1e-11 abstol=1e-15"
 TIGHT_TRAN = "reltol=1e-6"
 
 
