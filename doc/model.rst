@@ -63,7 +63,7 @@ Each side's resistors and the mixer's resistors contribute their thermal noise a
 Results at tt
 -------------
 
-``signoff sim signoff/mellow_biquad.toml model --corner tt --out build/sim/model_tt`` took 2 min 16 s on one core. Both OTAs are the extraction of the drawn ota, every other block its schematic.
+``signoff sim signoff/mellow_biquad.toml model --corner tt --out build/sim/model_tt`` on commit 90038bc took 2 min 22 s on one core. Both OTAs are the extraction of the drawn ota, every other block its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ Results at tt
 
 Without the first stage's nonlinearity the model gives -115.6 dBc, and without the second stage's -128.3 dBc (same run, stages linearised one at a time), so the second stage dominates and the first stage's distortion cancels part of it. The SNDR peaks 10 dB above the hd3 level and falls to 67 dB at 12 dB, where the second stage's output reaches the edge of its grid.
 
-The bench was also run once at the other two corners with ``signoff sim signoff/mellow_biquad.toml model --corner ss_n40C_1v62`` (31 s) and ``--corner ff_85C_1v98`` (2 min 11 s), outside CI, where its rows do not run.
+The bench was also run once at the other two corners, on commit 3a02900, with ``signoff sim signoff/mellow_biquad.toml model --corner ss_n40C_1v62`` (31 s) and ``--corner ff_85C_1v98`` (2 min 11 s), outside CI, where its rows do not run.
 
 .. list-table:: Model against filter_core at the other corners
    :header-rows: 1
@@ -127,4 +127,4 @@ The bench was also run once at the other two corners with ``signoff sim signoff/
 Planted fault
 -------------
 
-The circuit fault ``bias_mn1_decade`` draws the vbn reference diode 80 um wide instead of 8 um, so every OTA current falls to about a tenth. It is caught by the noise row. With it applied, the noise bench gave 138 to 214 uVrms over the three corners against 150, and the model bench at tt gave a model GBW of 6.9 MHz, output noise of 179 uVrms (175 from .noise) and a peak SNDR of 64.1 dB. The model's HD3 of -72.15 dBc then lay 0.16 dB from the transistors' -72.00 dBc.
+The circuit fault ``bias_mn1_decade`` draws the vbn reference diode 80 um wide instead of 8 um, so every OTA current falls to about a tenth. It is caught by the noise row. With the same change made by hand on commit 386059a and the netlists rebuilt, the noise bench gave 138 to 214 uVrms over the three corners against 150, and the model bench at tt gave a model GBW of 6.9 MHz, output noise of 179 uVrms (175 from .noise) and a peak SNDR of 64.1 dB. The model's HD3 of -72.15 dBc then lay 0.16 dB from the transistors' -72.00 dBc. The [[fault]] entry itself has not been run through the sign-off's faults check, which first reruns every row on a clean copy of the project.

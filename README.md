@@ -45,7 +45,7 @@ The crossings of the specification's ranges and 30-seed mismatch of f3db, both p
 
 The operating points of the core benches converge through gmin or source stepping, and the loop bench's at tt and at ff -40 C through ngspice's transient fallback, not by plain Newton iteration (design review C3, listed in signoff/pending).
 
-The model of errors and noise (doc/model.rst) is the command bench `model`, which runs at tt. It was run on its own with `signoff sim signoff/mellow_biquad.toml model --corner tt` in 2 min 16 s on one core, after the run of the table above, with the extracted ota and the other blocks from their schematics. Its HD3 at the hd3 bench's tone and level is -117.92 dBc against -119.33 dBc from its own transient of filter_core, 1.40 dB apart against the row's 3 dB. Its f3db is 0.9553 MHz (filter_core 0.9559 MHz), its output noise 99.32 uVrms (99.34 uVrms), its peak SNDR 78.8 dB at 2.54 Vppd against the stretch row's 70 dB, and its two-tone IM3 -105.2 dBc. The planted circuit fault that moves the model's figures is bias_mn1_decade.
+The model of errors and noise (doc/model.rst) is the command bench `model`, which runs at tt. It was run on its own with `signoff sim signoff/mellow_biquad.toml model --corner tt` on commit 90038bc, in 2 min 22 s on one core, with the extracted ota and the other blocks from their schematics. Its HD3 at the hd3 bench's tone and level is -117.92 dBc against -119.33 dBc from its own transient of filter_core, 1.40 dB apart against the row's 3 dB. Its f3db is 0.9553 MHz (filter_core 0.9559 MHz), its output noise 99.32 uVrms (99.34 uVrms), its peak SNDR 78.8 dB at 2.54 Vppd against the stretch row's 70 dB, and its two-tone IM3 -105.2 dBc. The planted circuit fault that moves the model's figures is bias_mn1_decade.
 
 The sequencer's own bench and flow and the planted logic fault are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
 
