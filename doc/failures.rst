@@ -84,3 +84,18 @@ Operating points only through stepping (open)
 
 Routed sequencer with its ports in another order
    OpenROAD writes the routed module's ports in alphabetical order, while mellow_biquad instantiates the sequencer by position in the order of the RTL. The first conversion of the routed netlist would have put clamp on the clk node and clk on the clamp node. The converter now takes the port order from the synthesised netlist (--ports-from) and stops when the two port lists differ.
+
+Noisy nested sweep of the ota stages
+   A two-dimensional nested dc sweep of the stage currents gave a residual of 2e-8 A and cubic coefficients that moved by about 50% between fits, while one-dimensional sweeps through the same points fit to 1e-13 A. The cause in the nested sweep was not found. The model bench now sweeps lines through the operating point, each in its own dc analysis at abstol 1e-14.
+
+Stage sweeps that ran only once
+   Vectors composed in a .control block after the first analysis are not seen by later plots, so the sweep of the second stage ran once and the model read the first stage's data for both. Every vector is now composed before the first analysis, and a log line saying that a vector is not available fails the bench.
+
+Admittance runs with no drive
+   An alter of a port's ac magnitude inside a foreach did not take the loop variable, so every admittance run of rcnet came back as zeros. The deck alters each port by name, and the reader refuses a port with no conductance.
+
+Floor record too tight to converge
+   The first record of the model's numerical floor, at reltol 1e-8 and abstol 1e-16, found no operating point at one sweep point and stopped the bench. The record now tightens the bench's tolerances tenfold, to reltol 1e-7, vntol 1e-11 and abstol 1e-15.
+
+Every point of the stage sweeps through gmin stepping
+   Each point of the model's dc sweeps with forced inner nodes needs gmin stepping, for the same reason as op_newton above, which costs about 0.2 s a point and most of the bench's time.
