@@ -26,12 +26,12 @@ The plan was reviewed against the specification and the locked limits before any
      - A clock gate ahead of the synchroniser never lets a rising en through
      - blocks wake, tone, hd3
      - The gate enable is en AND NOT running, and the gate is the only load on clk
-     - wake, tone and hd3 benches in CI, with the sequencer as kit-cell transistors
+     - wake, tone and hd3 benches in CI, with the sequencer as kit-cell transistors. The sequencer's Icarus bench (seq_bench, in CI) counts gated clock edges in RUN and with en low.
    * - R4
      - A supply ramp with en high gives no reset, and a macro stuck in OFF passes the startup row
      - blocks startup as a check
      - Every state code reaches RUN in order, a RUN whose outputs are not the RUN outputs restarts from OFF, and the startup figure is printed only after ready rose in time and the differential output carries its input
-     - startup bench in CI (1 us ramp). The forced-state runs and the 10 us and 100 us ramps are not run yet and come with the corner closure.
+     - startup bench in CI (1 us ramp). The sequencer's Icarus bench (seq_bench, in CI) deposits every code of the state register, with every value of the output and synchroniser flops and a count of zero or all ones, under en high, and requires each to reach RUN in order and a consistent RUN to stay. The forced-state transistor runs and the 10 us and 100 us ramps are not run yet and come with the corner closure.
    * - R5
      - With all outputs low both input pairs are off and the fold sources out-push the sinks, a second stable state
      - blocks startup and wake
@@ -71,7 +71,7 @@ The plan was reviewed against the specification and the locked limits before any
      - CI time depends on spreading the macro transients
      - minor
      - Runs are spread over the cores by signoff, macro transients are kept to 10 us, use KLU with trtol=0.2 (supply 0.1) and a 10 ns step limit, and the two configurations run side by side (P4)
-     - the CI log's time in README.md. The two faults built so far aim at the ac bench and at LVS.
+     - the CI log's time in README.md. The three faults built so far aim at the ac bench, at LVS and at the sequencer's Icarus bench.
    * - S1
      - hd3_error_db and cm_error_mv have only an upper limit, so a model 5 dB optimistic or an output common mode stuck at 0.1 V would pass
      - blocks two rows as checks

@@ -45,7 +45,7 @@ The crossings of the specification's ranges and 30-seed mismatch of f3db, both p
 
 The operating points of the core benches converge through gmin or source stepping, and the loop bench's at tt and at ff -40 C through ngspice's transient fallback, not by plain Newton iteration (design review C3, listed in signoff/pending).
 
-The model of errors and noise, the sequencer's own bench and flow, and the planted faults of the model and the logic are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
+The sequencer's RTL is checked in Icarus against a behavioural model of its sequence (rows seq_bench and seq_reset). `signoff sim signoff/mellow_biquad.toml seq_bench` gave 0 failed checks of 290,769 and 0 unknown outputs, and the planted logic fault, which closes the clock gate on the RUN code alone, is caught by 272 failed checks. The model of errors and noise, the sequencer's flow and the planted fault of the model are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
 
 ![AC response at the three corners, each at -40, 25 and 85 C, drawn by `make plots` from the ac runs of a signoff run](doc/ac_response.png)
 
@@ -63,7 +63,7 @@ Run the tests (the command that CI runs):
 
     make test
 
-`make all` netlists the xschem cells, synthesises the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. Its last run took 12 minutes on 8 cores (723 s in a fresh clone of commit daf45f9 with an empty HOME), most of it the macro transients with the extracted ota. The run before it, on commit e976382 with the supply bench at trtol 0.2, took 661 s.
+`make all` netlists the xschem cells, synthesises the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make signoff` runs every configuration in signoff/. `make seq-bench` compiles and runs the sequencer's testbench and prints its two counts. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. Its last run took 12 minutes on 8 cores (723 s in a fresh clone of commit daf45f9 with an empty HOME), most of it the macro transients with the extracted ota. The run before it, on commit e976382 with the supply bench at trtol 0.2, took 661 s.
 
 ## Layout of the project
 
@@ -71,7 +71,7 @@ Run the tests (the command that CI runs):
 | --- | --- |
 | cells/xschem | leaf cells: bias, ota, cmfb, rcnet, wake |
 | spice | filter_core (with filter_open, the same wiring with its loops brought out for the loop bench) and mellow_biquad, hand-written SPICE |
-| rtl | the sequencer in SystemVerilog and its Yosys script |
+| rtl | the sequencer in SystemVerilog and its Yosys script, and in rtl/tb its Icarus testbench and the behavioural model that it checks against |
 | benches | ngspice testbenches, one a figure family, and the bench fixtures |
 | mellow | measurement scripts and the plot |
 | sizing | the inversion-level sizing method, its device sweeps and the OTA sizing table |
