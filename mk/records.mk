@@ -17,7 +17,7 @@ rec_saved_goal := $(.DEFAULT_GOAL)
 
 .PHONY: records records-r5 records-r11 records-netlists records-clean
 
-records: records-r5 records-r11 records-crossings records-mismatch
+records: records-r5 records-r11 records-crossings records-mismatch records-startup records-forced
 
 records-r5: $(REC_R5)
 	@for corner in $(REC_CORNERS); do echo "r5 $$corner"; cat $(REC_BUILD)/r5_$$corner/figures.txt; done
@@ -92,3 +92,20 @@ REC_MISMATCH_BENCHES ?= ac loop wake
 
 records-mismatch: records-netlists
 	$(call rec_sim,mismatch,records/mismatch.toml,$(REC_MISMATCH_BENCHES),--corner tt --samples 30,row .*mismatch)
+
+# design review R4 at transistor level, at tt: slower supply ramps with en
+# high, and a start from every state code with vdd up at t = 0 (codes 0 to 7
+# with rst low, and 12, the RUN code with rst high)
+REC_STARTUP_BENCHES := startup_10us startup_100us
+REC_FORCED_CODES := 0,1,2,3,4,5,6,7,12
+
+.PHONY: records-startup records-forced records-seq
+
+records-seq:
+	$(MAKE) -f Makefile seq
+
+records-startup: records-netlists records-seq
+	$(call rec_sim,startup,records/startup.toml,$(REC_STARTUP_BENCHES),--corner tt,$$bench )
+
+records-forced: records-netlists records-seq
+	$(call rec_sim,forced,records/startup.toml,forced_state,--corner tt --at code=$(REC_FORCED_CODES),$$bench )
