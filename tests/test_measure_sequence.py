@@ -71,6 +71,12 @@ def test_first_state_may_be_short(tmp_path, capsys):
     assert outcome(capsys, tmp_path)[1]["in_order"] == 1
 
 
+def test_start_with_run_outputs_that_restarts(tmp_path, capsys):
+    write_sequence(tmp_path, LEVELS["RUN"], FULL)
+    status, values, _, _ = outcome(capsys, tmp_path)
+    assert values == {"in_order": 1, "run_edge": 49}
+
+
 def test_restart_from_off(tmp_path, capsys):
     write_sequence(tmp_path, (0, 0, 0, 1, 1), [("OFF", 1), ("BIAS", 12), ("CM", 6), ("SETTLE", 28)])
     assert outcome(capsys, tmp_path)[1] == {"in_order": 1, "run_edge": 48}
@@ -94,6 +100,7 @@ def test_out_of_order(tmp_path, capsys, steps, message):
 def test_stuck_before_run(tmp_path, capsys):
     write_sequence(tmp_path, LEVELS["OFF"], [("OFF", 60)], tail=0)
     status, values, reasons, _ = outcome(capsys, tmp_path)
+    assert status == 0
     assert values == {"in_order": 0}
     assert "OFF at the end" in reasons[-1]
 

@@ -11,7 +11,8 @@ go to the next state in the order OFF, BIAS, CM, SETTLE, RUN, a BIAS, CM or
 SETTLE entered by a change after the first edge must last its full length, and RUN must hold for
 at least --hold readings at the end. in_order is then 1, otherwise 0 with a
 line starting with "sequence:" that gives the reason. run_edge is the count
-of clock edges before RUN was first read (0 for a start in RUN).
+of clock edges before the RUN that lasts to the end of the record began (0
+for a start in RUN that stays).
 """
 
 import sys
@@ -117,8 +118,11 @@ def measure(argv=None):
     if reason is not None:
         lines.append(f"sequence: {reason}")
     figures = [("in_order", 0 if reason else 1)]
-    if "RUN" in states:
-        figures.append(("run_edge", states.index("RUN")))
+    if states[-1] == "RUN":
+        last_run = len(states)
+        while last_run > 0 and states[last_run - 1] == "RUN":
+            last_run -= 1
+        figures.append(("run_edge", last_run))
     return lines + format_figures(figures)
 
 
