@@ -31,7 +31,7 @@ The plan was reviewed against the specification and the locked limits before any
      - A supply ramp with en high gives no reset, and a macro stuck in OFF passes the startup row
      - blocks startup as a check
      - Every state code reaches RUN in order, a RUN whose outputs are not the RUN outputs restarts from OFF, and the startup figure is printed only after ready rose in time and the differential output carries its input
-     - startup bench in CI (1 us ramp). The sequencer's Icarus bench (seq_bench, in CI) deposits every code of the state register, with every value of the output and synchroniser flops and a count of zero or all ones, under en high, and requires each to reach RUN in order and a consistent RUN to stay. The forced-state transistor runs and the 10 us and 100 us ramps are not run yet and come with the corner closure.
+     - startup bench in CI (1 us ramp). The sequencer's Icarus bench (seq_bench, in CI) deposits every code of the state register, with every value of the output and synchroniser flops and a count of zero or all ones, under en high, and requires each to reach RUN in order and a consistent RUN to stay. At transistor level and tt, every state code forced with vdd up reaches RUN in order and a consistent RUN stays (``make -f mk/records.mk records-forced``). The 10 us and 100 us ramps wake the macro, but ready rises 1.5 us and 15.6 us before the differential output is valid, so both miss (``records-startup``, doc/records.rst). Other corners are not run.
    * - R5
      - With all outputs low both input pairs are off and the fold sources out-push the sinks, a second stable state
      - blocks startup and wake

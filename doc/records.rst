@@ -213,3 +213,110 @@ Mismatch on the whole filter
      - 6.4
 
 No seed misses a row. With R2, R3 and R4 each a single string the f3db sigma was 0.0203 MHz, because the ends of the 0.35 um segments carry a mismatch of 6.3%/sqrt(w) each in the kit's model. Four parallel strings average it, and the sigma fell to 0.0044 MHz. The output common mode's excursion after release exceeds the 800 mV of its row at every seed, as it does without mismatch (signoff/pending).
+
+Start-up with en high (R4)
+--------------------------
+
+The startup bench in CI ramps vdd and vcm over 1 us with en high. Two slower ramps and a start from every state code of the sequencer are recorded from records/startup.toml at tt (1.8 V, 25 C), which includes signoff/mellow_biquad.toml. The ota is the extracted layout, the sequencer the synthesised netlist of kit cells, and every other block its schematic.
+
+Slower supply ramps
+~~~~~~~~~~~~~~~~~~~
+
+``records/startup_10us.sp`` and ``records/startup_100us.sp`` are the startup bench with vdd and vcm ramping from 0.1 us over 10 us and 100 us, judged by ``mellow.measure.startup`` as in CI. They were run by ``signoff sim records/startup.toml startup_10us --corner tt -j 1 --out build/records/startup/startup_10us`` (325 s) and by the same command for startup_100us with ``--out build/records/startup_100us`` (2111 s). ``make -f mk/records.mk records-startup`` runs both the same way. The 1 us row is the CI deck, run by ``signoff sim signoff/mellow_biquad.toml startup --corner tt -j 1 --out build/sim/startup_tt`` (170 s).
+
+.. list-table:: Supply ramps with en high at tt (records/startup.toml, extracted ota)
+   :header-rows: 1
+
+   * - Ramp
+     - ready follows vdd from
+     - Differential output within 5 mV of its settled value from
+     - Settled differential output (mV)
+     - cm_error_mv
+   * - 1 us
+     - 2.95 us (1.85 us after the ramp)
+     - before ready
+     - 198.42
+     - 0.31
+   * - 10 us
+     - 7.05 us, vdd 1.25 V
+     - 8.59 us, vdd 1.53 V
+     - 198.42
+     - withheld
+   * - 100 us
+     - 47.7 us, vdd 0.86 V
+     - 63.3 us, vdd 1.14 V
+     - 198.42
+     - withheld
+
+Both slower ramps miss. The macro wakes in both, and 4.5 us after the ramp its differential output carries the 200 mV input and its output common mode lies within 0.3 mV of 0.9 V. But the sequencer counts its 2.45 us from the first clock edges that its flops resolve, while the supply is still low, so ready rises before the ramp ends and before the output is valid: 1.5 us early with the 10 us ramp and 15.6 us early with the 100 us ramp. The startup measure then withholds cm_error_mv, because the differential output moves by 450 mV after ready has risen in the 10 us ramp. In the 100 us ramp it stops earlier, at "ready falls again at 50.1 us", because it reads ready against half the final supply, and ready follows vdd through 0.9 V there with ripple. Nothing in the macro senses the supply, so only en rising after vdd is in range gives the full wake-up timing. No supply detector or other change of the design was tried.
+
+Start from every state code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``records/forced_state.sp`` holds vdd, vcm and en at their levels from t = 0 and sets the slave latch of every flop of the sequencer by .ic. The operating point then holds the forced state, and the clock's first rising edge comes at 25 ns. In the synthesised netlist Yosys merges clamp and ready with state[1] and state[2], so the state register is the three flops ready, clamp and state_0, and its eight codes are the eight values of those flops. The parameter code gives them in bits 2 to 0 and rst in bit 3, and pd, fc, both synchroniser stages and the count start at 0. Code 4 is therefore a consistent RUN, and code 12 the RUN code with rst high. ``mellow.measure.sequence`` reads pd, fc, clamp, rst and ready before the first edge and 5 ns before every later one, and prints in_order = 1 when every reading after the first edge is a state's outputs, every change goes to the next state, every state entered after the first edge has its full length, and RUN holds at the end. ``PDK_ROOT=/opt/pdk make -f mk/records.mk records-forced REC_JOBS=2`` ran the nine codes in 4 us transients in 658 s on two cores.
+
+.. list-table:: Start from each state code at tt, en high, vdd up at t = 0 (records/forced_state.sp, extracted ota)
+   :header-rows: 1
+
+   * - Code
+     - State
+     - pd fc clamp rst ready at the start
+     - States read after the first edge, in cycles
+     - RUN from edge
+     - in_order
+   * - 0
+     - SETTLE
+     - 00000
+     - SETTLE 27, RUN 52
+     - 28
+     - 1
+   * - 1
+     - CM
+     - 00000
+     - CM 5, SETTLE 28, RUN 46
+     - 34
+     - 1
+   * - 2
+     - OFF
+     - 00100
+     - OFF 2, BIAS 12, CM 6, SETTLE 28, RUN 31
+     - 49
+     - 1
+   * - 3
+     - BIAS
+     - 00100
+     - BIAS 11, CM 6, SETTLE 28, RUN 34
+     - 46
+     - 1
+   * - 4
+     - RUN, consistent
+     - 00001
+     - RUN 79
+     - 0
+     - 1
+   * - 5
+     - unlisted
+     - 00001
+     - OFF 2, BIAS 12, CM 6, SETTLE 28, RUN 31
+     - 49
+     - 1
+   * - 6
+     - unlisted
+     - 00101
+     - OFF 2, BIAS 12, CM 6, SETTLE 28, RUN 31
+     - 49
+     - 1
+   * - 7
+     - unlisted
+     - 00101
+     - OFF 2, BIAS 12, CM 6, SETTLE 28, RUN 31
+     - 49
+     - 1
+   * - 12
+     - RUN, rst high
+     - 00011
+     - OFF 2, BIAS 12, CM 6, SETTLE 28, RUN 31
+     - 49
+     - 1
+
+Every code reaches RUN in order, the consistent RUN stays, and the RUN code with rst high restarts from OFF. A listed code continues from its own state, whose first stretch is one cycle short because that state began before the first edge. Code 5 starts with the outputs of RUN but with state_0 high, so it is no RUN code and restarts. At 4 us every code leaves the differential output at 198.42 mV and the output common mode 0.31 mV from 0.9 V. These runs hold the count at 0, so a start with a full count, which leaves its first state after one edge, was run only on the RTL by seq_bench.
