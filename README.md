@@ -49,7 +49,7 @@ The sequencer is placed and routed by the stock OpenROAD flow (flow/run_flow.sh,
 
 The model of errors and noise (doc/model.rst) is the command bench `model`, which runs at tt. It was run on its own with `signoff sim signoff/mellow_biquad.toml model --corner tt` on commit 90038bc, in 2 min 22 s on one core, with the extracted ota and the other blocks from their schematics. Its HD3 at the hd3 bench's tone and level is -117.92 dBc against -119.33 dBc from its own transient of filter_core, 1.40 dB apart against the row's 3 dB. Its f3db is 0.9553 MHz (filter_core 0.9559 MHz), its output noise 99.32 uVrms (99.34 uVrms), its peak SNDR 78.8 dB at 2.54 Vppd against the stretch row's 70 dB, and its two-tone IM3 -105.2 dBc. The planted circuit fault that moves the model's figures is bias_mn1_decade.
 
-The sequencer's own bench and the planted logic fault are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
+The sequencer's RTL is checked in Icarus against a behavioural model of its sequence (rows seq_bench and seq_reset). `signoff sim signoff/mellow_biquad.toml seq_bench` gave 0 failed checks of 290,769 and 0 unknown outputs, and the planted logic fault, which closes the clock gate on the RUN code alone, is caught by 272 failed checks. The model of errors and noise, the sequencer's flow and the planted fault of the model are not built yet. They stand in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
 
 ![AC response at the three corners, each at -40, 25 and 85 C, drawn by `make plots` from the ac runs of a signoff run](doc/ac_response.png)
 
@@ -69,7 +69,7 @@ Run the tests (the command that CI runs):
 
     make test
 
-`make all` netlists the xschem cells, synthesises, places and routes the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make model` runs the model bench at tt into build/sim/model_tt, and `make model-plots` draws doc/model_sndr.png and doc/model_im3.png from it. `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. Its last run took 12 minutes on 8 cores (723 s in a fresh clone of commit daf45f9 with an empty HOME), most of it the macro transients with the extracted ota. The run before it, on commit e976382 with the supply bench at trtol 0.2, took 661 s. The sequencer's flow, added since, takes 65 to 70 s of the build on two threads (`make seq` in a fresh clone with an empty HOME). With the flow's default of every core, its global placement alone took 24 s, against 1 s on one or two threads.
+`make all` netlists the xschem cells, synthesises, places and routes the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make model` runs the model bench at tt into build/sim/model_tt, and `make model-plots` draws doc/model_sndr.png and doc/model_im3.png from it. `make seq-bench` compiles and runs the sequencer's testbench and prints its two counts. `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. Its last run took 12 minutes on 8 cores (723 s in a fresh clone of commit daf45f9 with an empty HOME), most of it the macro transients with the extracted ota. The run before it, on commit e976382 with the supply bench at trtol 0.2, took 661 s. The sequencer's flow, added since, takes 65 to 70 s of the build on two threads (`make seq` in a fresh clone with an empty HOME). With the flow's default of every core, its global placement alone took 24 s, against 1 s on one or two threads.
 
 ## Layout of the project
 
@@ -77,7 +77,7 @@ Run the tests (the command that CI runs):
 | --- | --- |
 | cells/xschem | leaf cells: bias, ota, cmfb, rcnet, wake |
 | spice | filter_core (with filter_open, the same wiring with its loops brought out for the loop bench) and mellow_biquad, hand-written SPICE |
-| rtl | the sequencer in SystemVerilog and its Yosys script |
+| rtl | the sequencer in SystemVerilog and its Yosys script, and in rtl/tb its Icarus testbench and the behavioural model that it checks against |
 | flow | the sequencer's OpenROAD flow: configuration, constraints, run script and the script of the seq_flow bench |
 | benches | ngspice testbenches, one a figure family, the model's block decks (benches/model) and the bench fixtures |
 | mellow | measurement scripts, the model of errors and noise (mellow/model) and the plots |
