@@ -130,8 +130,8 @@ The landed filter was run again and its waveforms were read, which found the cas
    * - P1
      - A circuit fault patched into ota.sch changes nothing once the ota has its layout key
      - blocks a fault as a check
-     - The circuit fault is in rcnet, which is not drawn, and aims at f3db, a row that passes
-     - the fault rcnet_c2_decimal in signoff/mellow_biquad.toml
+     - Both circuit faults are in cells that are not drawn and aim at rows that pass: a slipped decimal in rcnet's C2 fails f3db, and a reference mirror device drawn ten times too wide in bias moves the OTAs' currents, the model's GBW and noise, and fails noise
+     - the faults rcnet_c2_decimal and bias_mn1_decade in signoff/mellow_biquad.toml
    * - P2
      - Holding only the drivers off lets the loads push about 200 uA per output through the clamps into vcm
      - blocks the C2 repair
@@ -147,3 +147,8 @@ The landed filter was run again and its waveforms were read, which found the cas
      - costs CI time
      - Cheaper macro decks, and the two configurations run side by side in .ci/run
      - the CI log's time, in README.md
+   * - P5
+     - An .ic on a flop's storage node does not survive a supply held at 0 V, so forcing state codes during the supply ramp tests one state
+     - blocks R4 as a check
+     - Each state code is forced with vdd, vcm and en already at their levels at t = 0, and a RUN code with RUN outputs counts as a consistent RUN
+     - ``make -f mk/records.mk records-forced`` at tt (doc/records.rst): every code reaches RUN in order and the consistent RUN stays
