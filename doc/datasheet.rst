@@ -1,7 +1,7 @@
 mellow-biquad datasheet
 =======================
 
-mellow-biquad is a fully differential second-order Butterworth low-pass filter with a -3 dB frequency of 1 MHz, for the baseband of a low-IF receiver on SKY130. It is an active-RC Tow-Thomas biquad of two OTAs, with the outputs of the second integrator crossed in place of an inverter. Its passband gain from the mixer's open-circuit voltage is 0 dB. A sequencer clocked at 20 MHz wakes it in 2.45 us from en.
+mellow-biquad is a fully differential second-order Butterworth low-pass filter with a -3 dB frequency of 1 MHz, a hard macro for the channel selection of a low-IF receiver on SKY130. It is an active-RC Tow-Thomas biquad of two OTAs, with the outputs of the second integrator crossed in place of an inverter. Each OTA is a folded cascode with a Miller-compensated second stage and a resistive-sense CMFB. Its passband gain from the mixer's open-circuit voltage is 0 dB. A sequencer on sky130_fd_sc_hd cells powers the core down while en is low and wakes it in a fixed order, with ready high 2.45 us after en rises.
 
 Pins
 ----
@@ -46,17 +46,39 @@ Pins
      - inout
      - 1.62 V to 1.98 V
 
-Conditions
-----------
+Operating conditions
+--------------------
 
-The operating range is vdd from 1.62 V to 1.98 V and -40 C to 85 C, with the source of 1 kOhm per side, 2 pF per side of load, and 10 uA into ibias. The sign-off corners are tt at 1.8 V and 25 C, ss at 1.62 V and -40 C with the resistors and capacitors high, and ff at 1.98 V and 85 C with the resistors and capacitors low, and f3db is held at -40, 25 and 85 C at each of them. The crossings of these ranges are recorded in doc/records.rst. The results, with the run that made each, are in the table of README.md. Both OTAs are simulated from the extraction of the drawn ota, every other block from its schematic.
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - vdd
+     - 1.62 V to 1.98 V
+   * - temperature
+     - -40 C to 85 C
+   * - source
+     - mixer output, 1 kOhm per side
+   * - load
+     - ADC sampling capacitors, 2 pF per side
+   * - ibias
+     - 10 uA
+   * - vcm
+     - 0.9 V, the ADC's reference
+   * - clk
+     - 20 MHz
+
+The figures below come from ``signoff run`` at three corners: tt (1.8 V, 25 C), ss_n40C_1v62 with the resistors and capacitors high, and ff_85C_1v98 with the resistors and capacitors low. f3db is held at -40, 25 and 85 C at each of them. Both OTAs are simulated from the extraction of the drawn ota (capacitance only), every other analog block from its schematic, and the sequencer from its routed netlist as kit-cell transistors. The crossings of the ranges, mismatch over 30 seeds and the sequencer's start-up records are in doc/records.rst.
 
 Operation
 ---------
 
-While en is low the macro is powered down. The bias lines, the driver gates and the fold sinks are pulled to their off rails, ibias is opened, the outputs are clamped to vcm through a 50 kOhm isolation with 3.6 pF on the clamp side, the output stages are switched off, and the integrating capacitors are shorted. The clock reaches only the input of one clock gate.
+While en is low the macro is powered down. The bias lines, the driver gates and the fold sinks are pulled to their off rails, ibias is opened, the outputs are held at vcm by the clamps, which reach the vcm pin through 50 kOhm with 3.6 pF on the clamp side, and the integrating capacitors are shorted. The clock reaches only the clock pin of one clock gate.
 
-.. list-table:: Wake-up sequence, from the synchronised rising en
+A rising en passes a two-flop synchroniser and starts the sequence below. Every state code, listed or not, reaches RUN in this order while en is high, so a supply ramp with en already high also wakes the macro. A RUN code whose outputs are not the RUN outputs starts again from OFF. en falling returns the macro to OFF at once.
+
+.. list-table:: States of the wake-up sequence
    :header-rows: 1
 
    * - State
@@ -65,7 +87,7 @@ While en is low the macro is powered down. The bias lines, the driver gates and 
      - clamp
      - rst
      - ready
-     - Length
+     - Length (20 MHz clock)
    * - OFF
      - 1
      - 0
@@ -79,21 +101,21 @@ While en is low the macro is powered down. The bias lines, the driver gates and 
      - 1
      - 1
      - 0
-     - 12 cycles
+     - 12 cycles, 600 ns
    * - CM
      - 0
      - 0
      - 0
      - 1
      - 0
-     - 6 cycles
+     - 6 cycles, 300 ns
    * - SETTLE
      - 0
      - 0
      - 0
      - 0
      - 0
-     - 28 cycles
+     - 28 cycles, 1.4 us
    * - RUN
      - 0
      - 0
@@ -102,12 +124,35 @@ While en is low the macro is powered down. The bias lines, the driver gates and 
      - 1
      - until en falls
 
-In BIAS the bias lines charge, with fc adding current to the heavily loaded vbp line, while the output stages stay off. In CM the clamps open, the output stages start, and each OTA sits in unity feedback across its shorted capacitor while its common-mode loop settles. In SETTLE the filter settles from zero charge before ready rises. A power-up with en already high reaches RUN through the same order from any state, and a RUN state whose outputs are not the RUN outputs starts again from OFF.
+In BIAS the bias lines charge, with fc adding current to the heavily loaded vbp line. Each OTA's driver is diode-connected, so the second-stage loads run into their own drivers and the clamps carry only the few microamperes that 50 kOhm passes. In CM the clamps open and each OTA sits in unity feedback across its shorted capacitor while its common-mode loop settles. In SETTLE the filter settles from zero charge before ready rises.
 
-Linearity and noise
--------------------
+.. figure:: wake.png
 
-At tt the transistor run of filter_core gives -119.3 dBc of HD3 at 0.8 Vppd and 200 kHz, and 99.3 uVrms of output noise from 1 kHz to 1 MHz (.noise estimate). The model of errors and noise (doc/model.rst), built from block runs at the same corner, gives -117.9 dBc and 99.3 uVrms, a peak SNDR of 78.8 dB at 2.54 Vppd, and -105.2 dBc of IM3 for two tones at 400 kHz and 500 kHz of 0.405 Vppd each. Poly and MIM nonlinearity are not in these figures, because the kit's ngspice models leave them out.
+   Wake-up with 200 mV of differential DC input, from the wake runs of the signoff run at the three corners. The dotted line is ready.
+
+ready must not be taken as a valid output when en is high during a supply ramp slower than about 1 us. On ramps of 10 us and 100 us the sequence ends while vdd is still below its range, and the output is valid 1.5 us and 15.6 us after ready (doc/records.rst).
+
+Characteristics
+---------------
+
+Every row of the specification and of the project, with its limit and its least, typical (tt, 25 C) and greatest figure over the corners where it runs.
+
+.. include:: datasheet_rows.rst
+
+In this kit's ngspice models res_high_po and its fixed-width devices have their voltage coefficient commented out and cap_mim_m3_1 has none, so no HD3 figure includes poly or MIM nonlinearity. The output noise is an estimate from .noise.
+
+.. figure:: ac_response.png
+
+   AC response of filter_core at the three corners, each at -40, 25 and 85 C, from the ac runs of the signoff run.
+
+.. figure:: hd3_spectrum.png
+
+   Harmonics of the output at 0.8 Vppd and 200 kHz, tt, from the hd3 run of the signoff run.
+
+Linearity and noise from the model
+----------------------------------
+
+The model of errors and noise (doc/model.rst) takes the OTAs' gain, poles, noise densities and stage distortion from block runs of the drawn OTA at the corner and solves the filter's nodal equations. In the signoff run it agrees with the transistor HD3 within the figure of the row model_hd3 above. The curves below come from the model at tt and are not transistor figures.
 
 .. figure:: model_sndr.png
 
@@ -117,5 +162,13 @@ At tt the transistor run of filter_core gives -119.3 dBc of HD3 at 0.8 Vppd and 
 
    Two-tone IM3 against each tone's level at the mixer, from the model at tt.
 
+Area
+----
 
-The ota with its cmfb is drawn, one layout for both OTAs, and takes 23,372 um2 (ota.area_um2 from ``signoff run signoff/ota.toml``). The rest of the macro is not drawn, so the macro has no area yet. Its four integrating capacitors are 70.56 um plates, about 20,000 um2 of MIM, and the sequencer's cells take 562 um2 after synthesis. Routed by the stock OpenROAD flow, the sequencer is a 47 x 47 um block (2,235 um2) with 707 um2 of cells, tap cells and the buffers of the flow included.
+The ota with its cmfb is drawn, one layout for both OTAs, and takes AREA_OTA um2 (ota.area_um2 of the signoff run of signoff/ota.toml, extracted). The rest of the analog core is not drawn. The sequencer, placed and routed by the stock OpenROAD flow, is a 47 x 47 um block (2,235 um2) with 707 um2 of cells.
+
+The macro's area is an estimate of AREA_MACRO um2 (``python3 -m mellow.area --ota-area AREA_OTA --sequencer-area 2235``), not a layout. It counts the two drawn OTAs, each MIM capacitor of the undrawn cells with 1 um of spacing around its plate, the W*L of their transistors and res_high_po bodies scaled by the drawn ota's own ratio of area to device area, and the sequencer's routed block.
+
+.. figure:: ota_layout.png
+
+   The drawn ota with its cmfb, rendered from build/layout/ota.gds.

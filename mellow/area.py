@@ -4,8 +4,8 @@ A MIM capacitor takes its plate with 1 um around it for the plate spacing.
 Transistors (W*L) and res_high_po bodies (width from the device name times L)
 take the ratio of drawn area to device area that the drawn ota with its cmfb
 shows once its capacitors are taken out. The cells that are not drawn (bias,
-rcnet, wake) are estimated that way, and the sequencer adds its synthesised
-cell area.
+rcnet, wake) are estimated that way, and the sequencer adds its routed block
+(--sequencer-area) or else its synthesised cell area.
 """
 
 import argparse
@@ -51,6 +51,7 @@ def main(argv=None):
     parser.add_argument("--ota-area", type=float, required=True, help="drawn ota with cmfb, um2")
     parser.add_argument("--netlists", default="build/xschem")
     parser.add_argument("--yosys-log", default="build/sequencer/yosys.log")
+    parser.add_argument("--sequencer-area", type=float, help="routed sequencer block, um2")
     args = parser.parse_args(argv)
     try:
         folder = Path(args.netlists)
@@ -60,7 +61,10 @@ def main(argv=None):
         for cell in ("bias", "rcnet", "wake"):
             capacitors, devices = device_area(folder / f"{cell}.spice")
             others[cell] = capacitors + ratio * devices
-        sequencer = synthesised_area(args.yosys_log)
+        if args.sequencer_area is None:
+            sequencer = synthesised_area(args.yosys_log)
+        else:
+            sequencer = args.sequencer_area
     except (OSError, KeyError, ValueError) as error:
         sys.exit(f"mellow.area: {error}")
 
@@ -68,7 +72,7 @@ def main(argv=None):
     print(f"ota_drawn_to_device_ratio = {ratio:.3f}")
     for cell, area in others.items():
         print(f"{cell}_estimate_um2 = {area:.0f}")
-    print(f"sequencer_cells_um2 = {sequencer:.0f}")
+    print(f"sequencer_um2 = {sequencer:.0f}")
     total = 2 * args.ota_area + sum(others.values()) + sequencer
     print(f"macro_estimate_um2 = {total:.0f}")
 
