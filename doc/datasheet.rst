@@ -69,7 +69,7 @@ Operating conditions
    * - clk
      - 20 MHz
 
-The figures below come from ``signoff run`` at three corners: tt (1.8 V, 25 C), ss_n40C_1v62 with the resistors and capacitors high, and ff_85C_1v98 with the resistors and capacitors low. f3db is held at -40, 25 and 85 C at each of them. Both OTAs are simulated from the extraction of the drawn ota (capacitance only), every other analog block from its schematic, and the sequencer from its routed netlist as kit-cell transistors. The crossings of the ranges, mismatch over 30 seeds and the sequencer's start-up records are in doc/records.rst.
+The figures below come from ``signoff run`` in the run of ``.ci/run`` on commit f2b115f (a fresh clone with an empty HOME), at three corners: tt (1.8 V, 25 C), ss_n40C_1v62 with the resistors and capacitors high, and ff_85C_1v98 with the resistors and capacitors low. f3db is held at -40, 25 and 85 C at each of them. Both OTAs are simulated from the extraction of the drawn ota (capacitance only), every other analog block from its schematic, and the sequencer from its routed netlist as kit-cell transistors. The crossings of the ranges, mismatch over 30 seeds and the sequencer's start-up records are in doc/records.rst.
 
 Operation
 ---------
@@ -165,9 +165,9 @@ The model of errors and noise (doc/model.rst) takes the OTAs' gain, poles, noise
 Area
 ----
 
-The ota with its cmfb is drawn, one layout for both OTAs, and takes AREA_OTA um2 (ota.area_um2 of the signoff run of signoff/ota.toml, extracted). The rest of the analog core is not drawn. The sequencer, placed and routed by the stock OpenROAD flow, is a 47 x 47 um block (2,235 um2) with 707 um2 of cells.
+The ota with its cmfb is drawn, one layout for both OTAs, and takes 22,040 um2 (ota.area_um2 of the signoff run of signoff/ota.toml, extracted). The rest of the analog core is not drawn. The sequencer, placed and routed by the stock OpenROAD flow, is a 47 x 47 um block (2,235 um2) with 707 um2 of cells.
 
-The macro's area is an estimate of AREA_MACRO um2 (``python3 -m mellow.area --ota-area AREA_OTA --sequencer-area 2235``), not a layout. It counts the two drawn OTAs, each MIM capacitor of the undrawn cells with 1 um of spacing around its plate, the W*L of their transistors and res_high_po bodies scaled by the drawn ota's own ratio of area to device area, and the sequencer's routed block.
+The macro's area is an estimate of 73,800 um2 (``python3 -m mellow.area --ota-area 22040 --sequencer-area 2235``), not a layout. It counts the two drawn OTAs, each MIM capacitor of the undrawn cells with 1 um of spacing around its plate, the W*L of their transistors and res_high_po bodies scaled by the drawn ota's own ratio of area to device area, and the sequencer's routed block.
 
 .. figure:: ota_layout.png
 

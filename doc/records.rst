@@ -212,7 +212,7 @@ Mismatch on the whole filter
      - 835
      - 6.4
 
-No seed misses a row. With R2, R3 and R4 each a single string the f3db sigma was 0.0203 MHz, because the ends of the 0.35 um segments carry a mismatch of 6.3%/sqrt(w) each in the kit's model. Four parallel strings average it, and the sigma fell to 0.0044 MHz. The output common mode's excursion after release exceeds the 800 mV of its row at every seed, as it does without mismatch (signoff/pending).
+No seed misses a row. With R2, R3 and R4 each a single string the f3db sigma was 0.0203 MHz, because the ends of the 0.35 um segments carry a mismatch of 6.3%/sqrt(w) each in the kit's model. Four parallel strings average it, and the sigma fell to 0.0044 MHz. The output common mode's excursion after release exceeded the 800 mV of its row at every seed, as it did without mismatch, with the ota of that time.
 
 Numerical floor of the model's sweeps
 -------------------------------------
@@ -340,3 +340,5 @@ Start from every state code
      - 1
 
 Every code reaches RUN in order, the consistent RUN stays, and the RUN code with rst high restarts from OFF. A listed code continues from its own state, whose first stretch is one cycle short because that state began before the first edge. Code 5 starts with the outputs of RUN but with state_0 high, so it is no RUN code and restarts. At 4 us every code leaves the differential output at 198.42 mV and the output common mode 0.31 mV from 0.9 V. These runs hold the count at 0, so a start with a full count, which leaves its first state after one edge, was run only on the RTL by seq_bench.
+
+The crossing, mismatch and start-up records were run with the earlier ota, whose load headers held the output stage off in BIAS, before its drivers were diode-connected in BIAS (commit b9e85a3), and with the synthesised sequencer before the routed one. They were not rerun with the present ota, except that the signoff run on commit f2b115f holds the wake rows at the three corners.

@@ -1,7 +1,8 @@
 """The datasheet's table of rows, written from the values of a finished signoff run.
 
 Each row gives its limit and its least, typical and greatest figure over the
-places where it ran. Typical is the tt figure at 25 C and nominal supply.
+places where it ran. Typical is the tt figure at 25 C and nominal supply. A row judged on every
+mismatch seed gives its least and greatest seed.
 """
 
 import argparse
@@ -67,9 +68,16 @@ def table(run_folders):
                 source = "none"
             else:
                 numbers = [float(record["value"]) for record in records]
-                typical = next((float(r["value"]) for r in records
-                                if r["where"] in ("tt", "tt temp=25")), None)
-                figures = (f"{min(numbers):.4g}", "not at tt" if typical is None else f"{typical:.4g}",
+                at_tt = [r for r in records if r["where"] in ("tt", "tt temp=25")
+                         or r["where"].startswith("tt, ")]
+                samples = [r for r in records if r["where"].startswith("tt sample")]
+                if at_tt:
+                    typical = f"{float(at_tt[0]['value']):.4g}"
+                elif samples:
+                    typical = f"{len(samples)} seeds"
+                else:
+                    typical = "not at tt"
+                figures = (f"{min(numbers):.4g}", typical,
                            f"{max(numbers):.4g}")
                 source = source_of(row, config, {record["netlist"] for record in records})
             lines.append((row["name"], row.get("about", ""), limit_text(row), *figures, source))
