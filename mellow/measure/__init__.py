@@ -58,10 +58,10 @@ def format_figures(figures):
 
 
 def run(prog, measure, argv=None):
-    """Call measure(argv), which returns the lines to print, and map MeasureError to exit status 1."""
+    """Call measure(argv), which returns the lines to print, and map MeasureError and OSError to exit status 1."""
     try:
         lines = measure(argv)
-    except MeasureError as error:
+    except (MeasureError, OSError) as error:
         print(f"{prog}: {error}", file=sys.stderr)
         return 1
     for line in lines:

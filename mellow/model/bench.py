@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from mellow.measure import MeasureError, format_figures, hd3 as measure_hd3, ac as measure_ac, wrdata
+from mellow.measure import MeasureError, format_figures, run, hd3 as measure_hd3, ac as measure_ac, wrdata
 from mellow.model import analysis, blocks, runs
 from mellow.model.network import Biquad
 
@@ -161,14 +161,7 @@ def measure(argv=None):
 
 
 def main(argv=None):
-    try:
-        lines = measure(argv if argv is not None else sys.argv[1:])
-    except (MeasureError, OSError) as error:
-        print(f"{PROG}: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return run(PROG, measure, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":
