@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 WIDTHS = {"sky130_fd_pr__res_high_po_0p35": 0.35, "sky130_fd_pr__res_high_po_1p41": 1.41}
-PARAMETER = re.compile(r"\b(W|L|MF|nf|m)=([0-9.eE+-]+)")
+PARAMETER = re.compile(r"\b(W|L|MF)=([0-9.eE+-]+)")
 
 
 def device_area(netlist):

@@ -72,27 +72,24 @@ def _is_number(text):
     return True
 
 
-def read(path, scale=None, min_points=2):
-    """Read a wrdata file into a Record; scale names the expected scale vector."""
-    path = Path(path)
+def _lines(path):
     try:
         with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
 
-    return _parse(path, lines, scale, min_points)
+
+def read(path, scale=None, min_points=2):
+    """Read a wrdata file into a Record; scale names the expected scale vector."""
+    path = Path(path)
+    return _parse(path, _lines(path), scale, min_points)
 
 
 def read_blocks(path, count, scale=None, min_points=2):
     """Read a file that ngspice appended count times (set appendwrite), one Record a block."""
     path = Path(path)
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-
+    lines = _lines(path)
     starts = [number for number, line in enumerate(lines)
               if line.split() and not _is_number(line.split()[0])]
     if len(starts) != count:
