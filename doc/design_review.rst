@@ -103,10 +103,10 @@ The landed filter was run again and its waveforms were read, which found the cas
      - In power-down the driver gates are pulled low and the loads are off. In BIAS each driver is diode-connected through two series switches (clamp, pd_b), so the loads run into their own drivers and not through the clamps, and the driver gates sit at their operating point when the clamps release. The clamps reach the vcm pin through 50 kOhm with 3.6 pF on their side. Headers that held the loads off in BIAS left a spike of up to 866 mV at release and were removed (failure notes).
      - wake bench in CI with the rows wake_vcm_pin (10 mV) and wake_release (800 mV, which an output common mode in the low state would exceed): 5.7 to 6.7 mV and at most 541 mV at ff in the runs of the fourth attempt
    * - C3
-     - The core benches' operating points converge only through gmin stepping, source stepping or the transient fallback
+     - The core benches' operating points converged only through gmin stepping, source stepping or the transient fallback
      - costs run time, hides weak states
-     - The ibias pass switch is now lvt and twice as wide, which removed a starved reference at ss and -40 C. Plain Newton still fails at every corner. Initial guesses of up to 54 nodes hold only near the point where they were fitted, and the search for a weak state found none: one ota converges with its loops open and fails with either loop closed. The three attempts are in the failure notes.
-     - Open, listed in signoff/pending as op_newton
+     - No degenerate state: a trace of ngspice's Newton iteration showed steps of hundreds of volts to 55 kV at nodes where a transistor current source meets a transistor that the iteration has turned off (the self-cascoded diodes, cascode sources, folded branches), which the transistors' limiting does not bound. A .nodeset in filter_open puts the signal nets, gate lines and driver gates at their typical values and the pmos-side lines at their drop below vdd, with the reason beside it, and leaves the nodes inside stacks free. The ibias pass switch is lvt and twice as wide, which removed a starved reference at ss and -40 C (failure notes)
+     - rows op_newton_ac, op_newton_noise, op_newton_loop, op_newton_offset and op_newton_ff_1v62 and op_newton_loop_ff_1v62 in CI, from each bench's ngspice log (mellow.measure.opcheck); crossings run once with signoff sim on records/crossings.toml
    * - C4
      - The schematics used the generic res_high_po where the layout extracts the fixed-width devices
      - LVS and simulation differ

@@ -71,16 +71,23 @@ Metal slivers and via enclosure in the first layout
 Sense resistor leads too close to a MIM plate
    The first stacked cmfb sense resistors rose on metal3 about 0.75 um from the bottom plate of their capacitor (capm.2b_a, capm.11). The leads now step out on metal2 to 1.25 um clear of the plate.
 
-Operating points only through stepping (open)
-   The ac, noise, loop and offset benches reach their operating points through gmin or source stepping, and the loop bench at tt and at ff -40 C only through the transient fallback. Three attempts at plain Newton iteration (ngspice with gminsteps and srcsteps set to 0) are recorded here.
+Operating points only through stepping
+   The ac, noise, loop and offset benches reached their operating points through gmin or source stepping, and the loop bench at tt and at ff -40 C only through the transient fallback (design review C3). Plain Newton iteration here means ngspice's first attempt, with no gmin stepping, source stepping or transient fallback after it (checked with gminsteps and srcsteps set to 0, and by the notes that ngspice writes when it falls back).
 
-   The first found a starved reference at ss and -40 C, fixed by the lvt ibias pass switch above. Plain Newton still failed at every corner.
+   The first attempt found a starved reference at ss and -40 C, fixed by the lvt ibias pass switch above. Plain Newton still failed at every corner.
 
-   The second tried initial guesses. A .nodeset of the five bias lines does not converge, guesses of 2 to 9 nodes all fail, and a guess of 21 nodes (bias lines, signal nodes at vcm and both cmo nodes) fitted against vdd converged in 8 of 9 cases but not at ff -40 C. A guess of all 54 named nodes of the core, taken from the converged solution at tt and 25 C, converged at 8 of the 10 points of the ac bench and failed at ss 25 C and ss -40 C. A guess that holds only where it was fitted is not a reason, so none is in the benches.
+   The second tried initial guesses. A .nodeset of the five bias lines does not converge, guesses of 2 to 9 nodes all fail, and a guess of 21 nodes (bias lines, signal nodes at vcm and both cmo nodes) fitted against vdd converged in 8 of 9 cases but not at ff -40 C. A guess of all 54 named nodes of the core, taken from the converged solution at tt and 25 C, converged at 8 of the 10 points of the ac bench and failed at ss 25 C and ss -40 C. These guesses pinned the nodes inside stacks as well, and the ones referred to vdd were not moved with it.
 
-   The third looked for a weak state on the ac bench at tt. The bias cell alone on the bench's reference fails, and converges in 11 iterations once its five off power-down switches are removed, or with an ideal 10 uA reference. In a piece of the bias cell of seven transistors (the vcp and vbcm branches with the vbcm power-down switch), convergence depends on that switch's width alone (0.42 and 2 um converge, 1 and 4 um fail), which is the mark of an iteration that wanders, not of a missing bias path. The whole core with every off switch removed still fails. One ota with ideal bias lines and resistive feedback converges in 28 iterations with both of its loops open and fails with either the differential or the common-mode loop closed. Node damping, a 1 TOhm shunt on every node, an ideal reference and 1000 iterations do not converge the core, while dynamic source stepping does (970 iterations at tt), so the solution has no fold along the supply. Newton restarted from the transient fallback's result moved the output offset of one seed by 0.15 mV.
+   The third looked for a weak state on the ac bench at tt. The bias cell alone on the bench's reference fails, and converges in 11 iterations once its five off power-down switches are removed, or with an ideal 10 uA reference. One ota with ideal bias lines and resistive feedback converges in 28 iterations with both of its loops open and fails with either loop closed. Node damping, a 1 TOhm shunt on every node, an ideal reference and 1000 iterations do not converge the core, while dynamic source stepping does (970 iterations at tt), so the solution has no fold along the supply. A finding of that attempt does not stand: a piece of seven transistors of the bias cell whose convergence seemed to hang on one power-down switch's width had its nmos bodies on a node that nothing drove.
 
-   No degenerate state was found. Plain Newton from the zero guess fails on the core's high-gain loops. The case stays open as op_newton in signoff/pending.
+   The fourth attempt traced the iteration. An ngspice 45.2 built on this machine from its public source, with one print added to its Newton loop (a tool for this search only, not part of the project), gave each iteration's largest node step. On the ac bench at tt the steps run to 55 kV in the second iteration and then cycle between hundreds of volts and the rails at nodes such as the bias cell's cascode source p4 and the ota's folded branches. Small decks found the cause (all with the kit's models, plain Newton):
+
+   - a pmos current source into the bias cell's self-cascoded nmos diode (the vbn and vbcm structure: the lower device's gate on the upper device's drain) fails, with the source 1 to 3 um long; the same diode fed by an ideal current source or a resistor converges in 5 to 8 iterations, and so does a plain diode or a cascoded pmos source into a plain diode (tests/cases/opcheck_selfcascode.sp is the failing deck);
+   - the trace of that deck shows the mechanism. ngspice starts every transistor half on; once the lower device is turned off in an iteration, the node carries the source's 10 uA through nanosiemens, the step goes to 88 V, the limiting of each transistor bounds that transistor's own voltages but not the node, and the iteration cycles. Node damping acts only on steps over 10 V and scales them by no less than 0.1.
+
+   So there is no degenerate state: the core is a chain of such nodes, a transistor current source into a transistor that the iteration has turned off, and plain Newton from ngspice's own start does not converge on it. Changing the three self-cascoded diodes of the bias cell to plain diodes (a try on copies of the decks, not kept) let tt converge in 93 iterations and not the other corners, and the cmfb's cmo diode is the same structure, so the fix is a guess, not a change of the circuit.
+
+   The guess is a .nodeset in filter_open (spice/filter_core.spice) with its reason beside it: the signal nets at the common mode from the vcm pin, the nmos gate lines and each driver's gate net at their values at tt, 1.8 V and 25 C rounded to 10 mV, and the pmos gate lines and the cmfb's pmos diodes at their drop below vdd. The nodes inside stacks are left free: with them pinned at tt values ss at -40 C failed again, and without the cmfb nodes three points of the ac bench and one each of the noise and loop benches fell back to gmin stepping. With the guess, every operating point of the ac bench at its 10 points, the noise and loop benches at their corners and the offset bench's 30 seeds converges by plain Newton in 13 to 29 iterations, the guess's own included (copies of the CI run's decks with the guess added), and so do the ac, noise and loop benches at the five crossing corners of records/crossings.toml (signoff sim, extracted ota). The figures are unchanged: the ac responses differ by at most 2e-4 of their value, the offsets by 0.4 uV. Each bench's post script mellow.measure.opcheck reads ngspice's log, and the rows op_newton_ac, op_newton_noise, op_newton_loop, op_newton_offset and the two at ff 1.62 V hold it in CI. The guess names the cmfb's nets as the extraction names them (xcmfb_vs, xcmfb_xa, xcmfb_xb); a run with --schematic names them xcmfb.vs and so on, and ngspice warns that those three guesses name no node and ignores them.
 
 Routed sequencer with its ports in another order
    OpenROAD writes the routed module's ports in alphabetical order, while mellow_biquad instantiates the sequencer by position in the order of the RTL. The first conversion of the routed netlist would have put clamp on the clk node and clk on the clamp node. The converter now takes the port order from the synthesised netlist (--ports-from) and stops when the two port lists differ.

@@ -12,6 +12,39 @@ xopen inp inn o1p o1n outp outn o1p o1n outp outn vcm cm1 cm1 cm2 cm2
 * pins and cmi1 and cmi2 the cmi pins.
 .subckt filter_open inp inn a1p a1n a2p a2n o1p o1n outp outn vcm c1 cmi1 c2 cmi2
 + ibias pd pd_b fc clamp clamp_b rst rst_b vdd vss
+
+* Guesses for the operating point in RUN (design review C3). With no guess,
+* ngspice's Newton iteration starts every transistor half on, and a node fed by
+* a transistor current source into a transistor that the iteration has turned
+* off, such as the reference's pmos mirror into the self-cascoded diode at vbn,
+* a cascode source or the folded branches, carries microamperes through
+* nanosiemens: the steps reach hundreds of volts, the device limiting bounds
+* each device's own voltages but not the node, and the iteration cycles until
+* gmin stepping, source stepping or the transient fallback takes over. With
+* these guesses every transistor starts in its own region and plain Newton
+* converges. Each value is the node's value at tt, 1.8 V and 25 C rounded to
+* 10 mV, with the pmos-side nodes at their drop below vdd. Nodes inside stacks
+* (cascode sources, tails, folds) are left free: their neighbours fix them, and
+* pinning them at tt values sent ss at -40 C off again. The values are guesses
+* only; the solution is Newton's own (doc/failures.rst, op_newton rows).
+* signal nets and the sense and clamp nodes sit at the common mode from the vcm pin
+.nodeset v(o1p)=0.9 v(o1n)=0.9 v(outp)=0.9 v(outn)=0.9
+.nodeset v(sum1p)=0.9 v(sum1n)=0.9 v(sum2p)=0.9 v(sum2n)=0.9
+.nodeset v(xota1.xcmfb_vs)=0.9 v(xota2.xcmfb_vs)=0.9 v(xwake.vcmc)=0.9
+* nmos gate lines: the reference input, the diode, cascode and cmfb tail lines
+.nodeset v(ibias)=0.70 v(vbn)=0.69 v(vcn)=1.17 v(vbcm)=0.64
+* each cmfb output (cmo), the gate line of its ota's fold sources
+.nodeset v(c1)=0.77 v(c2)=0.77
+* each driver's gate net: the gate, the Miller zero node and the BIAS switches' node
+.nodeset v(xota1.gp)=0.77 v(xota1.gn)=0.77 v(xota1.zp)=0.77 v(xota1.zn)=0.77
+.nodeset v(xota1.da)=0.77 v(xota1.db)=0.77
+.nodeset v(xota2.gp)=0.77 v(xota2.gn)=0.77 v(xota2.zp)=0.77 v(xota2.zn)=0.77
+.nodeset v(xota2.da)=0.77 v(xota2.db)=0.77
+* pmos gate lines and the cmfb's pmos diodes, at their drop below vdd
+.nodeset v(vcp)={vdd-1.15} v(vbp)={vdd-1.22}
+.nodeset v(xota1.xcmfb_xa)={vdd-0.73} v(xota1.xcmfb_xb)={vdd-0.73}
+.nodeset v(xota2.xcmfb_xa)={vdd-0.73} v(xota2.xcmfb_xb)={vdd-0.73}
+
 xbias ibias pd pd_b fc vbn vcn vcp vbp vbcm vdd vss bias
 xrc inp inn sum1p sum1n o1p o1n sum2p sum2n outp outn vss rcnet
 

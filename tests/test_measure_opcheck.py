@@ -1,0 +1,88 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from mellow.measure import MeasureError, opcheck
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in text.splitlines() if "=" in line)}
+
+
+def run_check(folder):
+    result = subprocess.run([sys.executable, "-m", "mellow.measure.opcheck", "--dir", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True)
+    return result
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("opcheck_newton.log", 1),
+    ("opcheck_gmin.log", 0),
+    ("opcheck_optran.log", 0),
+])
+def test_logs(tmp_path, case, expected):
+    shutil.copy(CASES / case, tmp_path / "run.log")
+    result = run_check(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"op_newton": expected}
+    assert ("opcheck" in result.stderr) == (expected == 0)
+
+
+def test_log_without_analysis_gives_no_figure(tmp_path):
+    shutil.copy(CASES / "opcheck_noanalysis.log", tmp_path / "run.log")
+    result = run_check(tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "no analysis" in result.stderr
+
+
+def test_missing_log_gives_no_figure(tmp_path):
+    result = run_check(tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
+def test_classify_names_the_first_note():
+    value, note = opcheck.classify((CASES / "opcheck_gmin.log").read_text())
+    assert (value, note) == (0, "Note: Starting dynamic gmin stepping")
+    with pytest.raises(MeasureError):
+        opcheck.classify("")
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    library = Path(root or "/nonexistent") / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if shutil.which("ngspice") is None or not library.is_file():
+        pytest.fail(f"ngspice or the kit's library {library} is missing")
+    return library
+
+
+@pytest.mark.parametrize("guess, expected", [
+    ("", 0),
+    (".nodeset v(x)=0.64", 1),
+])
+def test_ngspice_on_the_self_cascoded_diode(tmp_path, guess, expected):
+    """The mechanism of design review C3 in ngspice itself: with no guess, plain
+    Newton cycles and ngspice falls back; a guess of the diode's gate voltage lets
+    Newton converge, to the same solution."""
+    deck = (CASES / "opcheck_selfcascode.sp").read_text()
+    deck = deck.replace("KIT_LIB", str(kit_library())).replace("GUESS", guess)
+    (tmp_path / "run.sp").write_text(deck)
+    env = {"PATH": os.environ["PATH"], "HOME": str(tmp_path)}
+    with open(tmp_path / "run.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, stdout=log,
+                       stderr=subprocess.STDOUT, env=env, check=True, timeout=120)
+    result = run_check(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"op_newton": expected}
+    text = (tmp_path / "run.log").read_text()
+    gate = float(text.split("v(x) =")[1].split()[0])
+    assert 0.60 < gate < 0.70

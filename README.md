@@ -50,10 +50,11 @@ The drawn ota with its cmfb passes DRC and LVS and holds its own row under `sign
 
 The sequencer is placed and routed by the stock OpenROAD flow (flow/run_flow.sh, `make seq`) on a 47 x 47 um die, 62 cells and 25 tap cells with 707 um2 in all. Its worst slack, 0.21 ns, is a hold path at the fast corner. Its RTL passes 290,769 checks in Icarus against a behavioural model of the sequence, and the planted logic fault, which closes the clock gate on the RUN code alone, fails 272 of them.
 
-The crossings of the specification's ranges, 30-seed mismatch of f3db, both phase margins and the wake, and the sequencer's start-up from every state code are recorded in doc/records.rst. Three items stand in signoff/pending, which CI prints, with their reasons in doc/failures.rst:
+The crossings of the specification's ranges, 30-seed mismatch of f3db, both phase margins and the wake, and the sequencer's start-up from every state code are recorded in doc/records.rst. Every operating point of the ac, noise, loop and offset benches converges by plain Newton iteration, with no gmin stepping, source stepping or transient fallback, from the guesses in filter_open (spice/filter_core.spice), whose reason stands beside them: with no guess, ngspice's iteration runs to hundreds of volts where a transistor current source meets a transistor that it has turned off (design review C3, doc/failures.rst). Each bench's log is read by mellow.measure.opcheck for the op_newton rows.
+
+Two items stand in signoff/pending, which CI prints, with their reasons in doc/failures.rst:
 
 - f3db misses its row where the passives cross the transistors (1.268 to 1.286 MHz with slow transistors and the passives low, 0.727 to 0.741 MHz with fast transistors and the passives high), which these corners were expected to do untrimmed.
-- The operating points of the core benches converge through gmin or source stepping, and the loop bench's at tt and at ff -40 C through ngspice's transient fallback, not by plain Newton iteration (design review C3).
 - With en high through a 10 us or 100 us supply ramp, ready rises 1.5 us or 15.6 us before the output is valid, because nothing in the macro senses the supply (design review R4).
 
 Only a last line of SIGNOFF PASS is signed off.
