@@ -69,7 +69,7 @@ Operating conditions
    * - clk
      - 20 MHz
 
-The figures below come from ``signoff run`` in the run of ``.ci/run`` on commit f2b115f (a fresh clone with an empty HOME), at three corners: tt (1.8 V, 25 C), ss_n40C_1v62 with the resistors and capacitors high, and ff_85C_1v98 with the resistors and capacitors low. f3db is held at -40, 25 and 85 C at each of them. Both OTAs are simulated from the extraction of the drawn ota (capacitance only), every other analog block from its schematic, and the sequencer from its routed netlist as kit-cell transistors. The crossings of the ranges, mismatch over 30 seeds and the sequencer's start-up records are in doc/records.rst.
+The figures below come from ``signoff run`` in the run of ``.ci/run`` on commit 79af45d (a fresh clone with an empty HOME), at three corners: tt (1.8 V, 25 C), ss_n40C_1v62 with the resistors and capacitors high, and ff_85C_1v98 with the resistors and capacitors low. f3db is held at -40, 25 and 85 C at each of them. Both OTAs are simulated from the extraction of the drawn ota (capacitance only), every other analog block from its schematic, and the sequencer from its routed netlist as kit-cell transistors. The crossings of the ranges, mismatch over 30 seeds and the sequencer's start-up records are in doc/records.rst.
 
 Operation
 ---------

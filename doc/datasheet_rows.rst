@@ -167,15 +167,15 @@
    * - wake_vcm_pin
      - largest excursion of the vcm pin from 0.9 V after enable, through the bench's 200 Ohm reference, sequencer acting
      - at most 10 mV
-     - 5.699
-     - 6.132
-     - 6.619
+     - 5.705
+     - 6.13
+     - 6.624
      - extracted ota, other blocks schematic
    * - wake_release
      - largest excursion of the output common mode from 0.9 V after the clamps release, sequencer acting
      - at most 800 mV
      - 116.3
-     - 281.2
+     - 281.3
      - 540.1
      - extracted ota, other blocks schematic
    * - offset_cm
@@ -205,6 +205,48 @@
      - 63.31
      - not at tt
      - 63.31
+     - extracted ota, other blocks schematic
+   * - op_newton_ac
+     - 1 when the ac bench's operating point converged by plain Newton iteration, with no gmin stepping, source stepping or transient fallback
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - extracted ota, other blocks schematic
+   * - op_newton_noise
+     - 1 when the noise bench's operating points converged by plain Newton iteration
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - extracted ota, other blocks schematic
+   * - op_newton_loop
+     - 1 when every operating point of the loop bench, one for each broken loop, converged by plain Newton iteration
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - extracted ota, other blocks schematic
+   * - op_newton_offset
+     - 1 when the offset bench's operating point converged by plain Newton iteration, every fixed-seed mismatch sample
+     - at least 1
+     - 1
+     - 30 seeds
+     - 1
+     - extracted ota, other blocks schematic
+   * - op_newton_ff_1v62
+     - 1 when the ac bench's operating point at ff, 85 C, 1.62 V converged by plain Newton iteration
+     - at least 1
+     - 1
+     - not at tt
+     - 1
+     - extracted ota, other blocks schematic
+   * - op_newton_loop_ff_1v62
+     - 1 when every operating point of the loop bench at ff, 85 C, 1.62 V converged by plain Newton iteration
+     - at least 1
+     - 1
+     - not at tt
+     - 1
      - extracted ota, other blocks schematic
    * - pm_cm
      - phase margin of the common-mode loop of one drawn ota with its cmfb, as an integrator with the filter's resistors, capacitors and 2 pF load, extracted

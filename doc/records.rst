@@ -341,4 +341,4 @@ Start from every state code
 
 Every code reaches RUN in order, the consistent RUN stays, and the RUN code with rst high restarts from OFF. A listed code continues from its own state, whose first stretch is one cycle short because that state began before the first edge. Code 5 starts with the outputs of RUN but with state_0 high, so it is no RUN code and restarts. At 4 us every code leaves the differential output at 198.42 mV and the output common mode 0.31 mV from 0.9 V. These runs hold the count at 0, so a start with a full count, which leaves its first state after one edge, was run only on the RTL by seq_bench.
 
-The crossing, mismatch and start-up records were run with the earlier ota, whose load headers held the output stage off in BIAS, before its drivers were diode-connected in BIAS (commit b9e85a3), and with the synthesised sequencer before the routed one. They were not rerun with the present ota, except that the signoff run on commit f2b115f holds the wake rows at the three corners.
+The crossing, mismatch and start-up records were run with the earlier ota, whose load headers held the output stage off in BIAS, before its drivers were diode-connected in BIAS (commit b9e85a3), and with the synthesised sequencer before the routed one. They were not rerun with the present ota, except that the signoff runs on commits f2b115f and 79af45d hold the wake rows at the three corners.

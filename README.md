@@ -15,7 +15,7 @@ mellow-biquad is a hard-macro channel-select filter for the baseband of a low-IF
 
 ## Results
 
-Every figure below comes from `signoff run` in the run of `.ci/run` on commit f2b115f (a fresh clone with an empty HOME), at tt (1.8 V, 25 C), ss_n40C_1v62 with resistors and capacitors high, and ff_85C_1v98 with resistors and capacitors low. Both OTAs are the extraction of the drawn ota (capacitance only), every other analog block is its schematic, and the macro benches carry the routed sequencer as kit-cell transistors. f3db is given at -40, 25 and 85 C at each corner. Both configurations end in SIGNOFF PASS: signoff/mellow_biquad.toml with 26 of 26 rows and its three planted faults caught, and signoff/ota.toml with DRC, LVS, its row and its layout fault. In this kit's ngspice models res_high_po and its fixed-width devices have their voltage coefficient commented out, and cap_mim_m3_1 has none, so no HD3 figure includes poly or MIM nonlinearity.
+Every figure below comes from `signoff run` in the run of `.ci/run` on commit 79af45d (a fresh clone with an empty HOME), at tt (1.8 V, 25 C), ss_n40C_1v62 with resistors and capacitors high, and ff_85C_1v98 with resistors and capacitors low. Both OTAs are the extraction of the drawn ota (capacitance only), every other analog block is its schematic, and the macro benches carry the routed sequencer as kit-cell transistors. f3db is given at -40, 25 and 85 C at each corner. Both configurations end in SIGNOFF PASS: signoff/mellow_biquad.toml with 32 of 32 rows and its three planted faults caught, and signoff/ota.toml with DRC, LVS, its row and its layout fault. In this kit's ngspice models res_high_po and its fixed-width devices have their voltage coefficient commented out, and cap_mim_m3_1 has none, so no HD3 figure includes poly or MIM nonlinearity.
 
 | Row | Limit | ss | tt | ff | From |
 | --- | --- | --- | --- | --- | --- |
@@ -36,6 +36,7 @@ Every figure below comes from `signoff run` in the run of `.ci/run` on commit f2
 | powered-down supply current (uA) | 2 at ff | | | 1.48 | extracted ota |
 | output offset sigma, 30 seeds (mV) | 5 at tt | | 3.32 | | extracted ota |
 | output common-mode error, every one of 30 seeds (mV) | 10 at tt (own row) | | 5.78 | | extracted ota |
+| operating points by plain Newton: ac, noise, loop, offset (1 = yes) | 1 at every point and seed (own rows) | 1 | 1 | 1 | extracted ota |
 | model HD3 against transistor HD3 (dB) | 3 at tt | | 1.60 | | model |
 | peak SNDR (dB) | stretch 70 at tt | | 78.8 | | model |
 | sequencer bench, failed checks and unknown outputs | 0 | | 0 and 0 | | RTL, Icarus |
@@ -79,7 +80,7 @@ Run the tests (the command that CI runs):
 
     make test
 
-`make all` netlists the xschem cells, synthesises, places and routes the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make model` runs the model bench at tt into build/sim/model_tt, and `make model-plots` draws doc/model_sndr.png and doc/model_im3.png from it. `make seq-bench` compiles and runs the sequencer's testbench and prints its two counts. `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. Its last run took 17 minutes on 8 cores (1024 s in a fresh clone of commit f2b115f with an empty HOME), most of it the macro transients with the extracted ota. The sequencer's flow takes 65 to 70 s of the build on two threads, and the model bench about 2.5 minutes at tt. With the flow's default of every core, its global placement alone took 24 s, against 1 s on one or two threads.
+`make all` netlists the xschem cells, synthesises, places and routes the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make model` runs the model bench at tt into build/sim/model_tt, and `make model-plots` draws doc/model_sndr.png and doc/model_im3.png from it. `make seq-bench` compiles and runs the sequencer's testbench and prints its two counts. `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. Its last run took 19 minutes on 8 cores (1134 s in a fresh clone of commit 79af45d with an empty HOME), most of it the macro transients with the extracted ota. The sequencer's flow takes 65 to 70 s of the build on two threads, and the model bench about 2.5 minutes at tt. With the flow's default of every core, its global placement alone took 24 s, against 1 s on one or two threads.
 
 ## Layout of the project
 
