@@ -105,7 +105,7 @@ Floor record too tight to converge
    The first record of the model's numerical floor, at reltol 1e-8 and abstol 1e-16, found no operating point at one sweep point and stopped the bench. The record now tightens the bench's tolerances tenfold, to reltol 1e-7, vntol 1e-11 and abstol 1e-15.
 
 Every point of the stage sweeps through gmin stepping
-   Each point of the model's dc sweeps with forced inner nodes needs gmin stepping, for the reason found under operating points above (the guesses in filter_open do not reach these decks, which hold single stages), which costs about 0.2 s a point and most of the bench's time.
+   Each point of the model's dc sweeps with forced inner nodes needs gmin stepping, for the reason found under operating points above (the guesses in filter_open do not reach these decks, which hold the bias cell and one ota), which costs about 0.2 s a point and most of the bench's time.
 
 Ready before a valid output on a slow supply ramp (open)
    With en high through a supply ramp of 10 us or 100 us, the sequencer finishes its 2.45 us wake-up while vdd is still 1.25 V or 0.86 V, so ready rises 1.5 us or 15.6 us before the differential output settles, and the startup measure withholds cm_error_mv (records-startup at tt, doc/records.rst). Nothing in the macro senses the supply. A supply-good signal that holds the sequencer in reset, or a rule that en rises only once vdd is in range, is an architecture change for review, and nothing was tried. The case is listed in signoff/pending as startup_slow_ramp.
