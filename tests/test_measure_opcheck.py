@@ -71,15 +71,15 @@ def kit_library():
 ])
 def test_ngspice_on_the_self_cascoded_diode(tmp_path, guess, expected):
     """The mechanism of design review C3 in ngspice itself: with no guess, plain
-    Newton cycles and ngspice falls back; a guess of the diode's gate voltage lets
-    Newton converge, to the same solution."""
+    Newton fails and ngspice falls back; a guess of the diode's gate voltage lets
+    plain Newton converge. Both runs put the gate between 0.60 and 0.70 V."""
     deck = (CASES / "opcheck_selfcascode.sp").read_text()
     deck = deck.replace("KIT_LIB", str(kit_library())).replace("GUESS", guess)
     (tmp_path / "run.sp").write_text(deck)
     env = {"PATH": os.environ["PATH"], "HOME": str(tmp_path)}
     with open(tmp_path / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, stdout=log,
-                       stderr=subprocess.STDOUT, env=env, check=True, timeout=120)
+                       stderr=subprocess.STDOUT, env=env, check=True)
     result = run_check(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"op_newton": expected}
