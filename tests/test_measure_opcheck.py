@@ -12,15 +12,9 @@ ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
-def figures(text):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in text.splitlines() if "=" in line)}
-
-
-def run_check(folder):
-    result = subprocess.run([sys.executable, "-m", "mellow.measure.opcheck", "--dir", str(folder)],
-                            cwd=ROOT, capture_output=True, text=True)
-    return result
+def figures(folder):
+    return dict((name, float(value)) for name, value in
+                (line.split(" = ") for line in opcheck.measure(["--dir", str(folder)])))
 
 
 @pytest.mark.parametrize("case, expected", [
@@ -28,26 +22,31 @@ def run_check(folder):
     ("opcheck_gmin.log", 0),
     ("opcheck_optran.log", 0),
 ])
-def test_logs(tmp_path, case, expected):
+def test_logs(capsys, tmp_path, case, expected):
     shutil.copy(CASES / case, tmp_path / "run.log")
-    result = run_check(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"op_newton": expected}
-    assert ("opcheck" in result.stderr) == (expected == 0)
+    assert figures(tmp_path) == {"op_newton": expected}
+    assert ("opcheck" in capsys.readouterr().err) == (expected == 0)
 
 
-def test_log_without_analysis_gives_no_figure(tmp_path):
+def test_log_without_analysis_gives_no_figure(capsys, tmp_path):
     shutil.copy(CASES / "opcheck_noanalysis.log", tmp_path / "run.log")
-    result = run_check(tmp_path)
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert "no analysis" in result.stderr
+    assert opcheck.main(["--dir", str(tmp_path)]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "no analysis" in err
 
 
-def test_missing_log_gives_no_figure(tmp_path):
-    result = run_check(tmp_path)
-    assert result.returncode == 1
-    assert result.stdout == ""
+def test_missing_log_gives_no_figure(capsys, tmp_path):
+    assert opcheck.main(["--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_module_runs_from_the_command_line(tmp_path):
+    shutil.copy(CASES / "opcheck_newton.log", tmp_path / "run.log")
+    result = subprocess.run([sys.executable, "-m", "mellow.measure.opcheck", "--dir", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "op_newton = 1\n"
 
 
 def test_classify_names_the_first_note():
@@ -80,9 +79,7 @@ def test_ngspice_on_the_self_cascoded_diode(tmp_path, guess, expected):
     with open(tmp_path / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, stdout=log,
                        stderr=subprocess.STDOUT, env=env, check=True)
-    result = run_check(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"op_newton": expected}
+    assert figures(tmp_path) == {"op_newton": expected}
     text = (tmp_path / "run.log").read_text()
     gate = float(text.split("v(x) =")[1].split()[0])
     assert 0.60 < gate < 0.70
