@@ -133,7 +133,7 @@ def test_stage_fit_recovers_a_differential_pair():
     polynomial, residual = blocks.fit_stage(first, second, current, (0.03, 0.12), 0.5)
     assert polynomial.slope(0) == pytest.approx(-tail / scale, rel=1e-6)
     assert polynomial.coefficients[(3, 0)] == pytest.approx(tail / (3 * scale ** 3), rel=1e-3)
-    assert polynomial.slope(1) == pytest.approx(-1e-7, rel=1e-6)
+    assert polynomial.slope(1) == pytest.approx(-1e-7, rel=1e-6, abs=0)
     assert residual < 1e-12
 
 
@@ -175,8 +175,9 @@ def test_noise_fit_of_a_known_spectrum():
     frequency = np.logspace(2, 7, 51)
     truth = blocks.Noise(2e-16, 3e-14, 0.9)
     fit, error = blocks.ota_noise(frequency, np.sqrt(truth.density(frequency)))
-    assert fit.white == pytest.approx(2e-16, rel=1e-6)
-    assert fit.flicker == pytest.approx(3e-14, rel=1e-6)
+    # approx's default abs of 1e-12 would pass any density in V^2/Hz, so abs=0
+    assert fit.white == pytest.approx(2e-16, rel=1e-6, abs=0)
+    assert fit.flicker == pytest.approx(3e-14, rel=1e-6, abs=0)
     assert fit.corner == pytest.approx(1e3 * 150 ** (1 / 0.9), rel=1e-6)
 
 
@@ -189,7 +190,7 @@ def test_resistor_noise_of_the_ideal_network():
     density = analysis.output_noise(biquad, [quiet, quiet], 25.0, np.array([10.0]))[0]
     kt4 = 4 * analysis.BOLTZMANN * 298.15
     expected = 2 * kt4 * ((RS + R1) * (R3 / (RS + R1)) ** 2 + R3)
-    assert density == pytest.approx(expected, rel=1e-3)
+    assert density == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_plot_of_a_missing_curve_fails(tmp_path, capsys):
