@@ -193,6 +193,56 @@ def test_resistor_noise_of_the_ideal_network():
     assert density == pytest.approx(expected, rel=1e-3, abs=0)
 
 
+def ota_noise_gains(s):
+    """Differential output over each ota's differential input noise voltage, ideal otas, by hand.
+
+    An ideal ota holds its summing node at its own noise voltage e, so with
+    G1 = 1/(Rs + R1), Y1 = 1/R2 + s C1 and Y2 = s C2 the nodal equations are
+    e1 (G1 + Y1 + G3) - o1 Y1 + o2 G3 = 0 (R3 crossed) and e2 (G4 + Y2) - o1 G4 - o2 Y2 = 0.
+    """
+    g1, g3, g4 = 1 / (RS + R1), 1 / R3, 1 / R4
+    y1, y2 = 1 / R2 + s * C1, s * C2
+    determinant = y1 * y2 + g3 * g4
+    return -g4 * (g1 + y1 + g3) / determinant, y1 * (g4 + y2) / determinant
+
+
+@pytest.mark.parametrize("first, second", [(4e-16, 25e-16), (25e-16, 4e-16)])
+def test_ota_noise_of_the_ideal_network(first, second):
+    frequency = np.array([10.0, 2e5, 1e6, 5e6])
+    biquad = Biquad(tow_thomas(), ideal_ota(), ideal_ota(), load_capacitance=0)
+    quiet = blocks.Noise(0.0, 0.0, 1.0)
+    white = [blocks.Noise(first, 0.0, 1.0), blocks.Noise(second, 0.0, 1.0)]
+
+    # the resistors' share is the same in both runs and cancels
+    density = (analysis.output_noise(biquad, white, 25.0, frequency)
+               - analysis.output_noise(biquad, [quiet, quiet], 25.0, frequency))
+    gain1, gain2 = ota_noise_gains(2j * np.pi * frequency)
+    expected = first * abs(gain1) ** 2 + second * abs(gain2) ** 2
+    assert density == pytest.approx(expected, rel=1e-6, abs=0)
+
+    # at dc the gains are 1 + R3/(Rs + R1) + R3/R2 and R3/R2
+    assert abs(gain1[0]) == pytest.approx(1 + R3 / (RS + R1) + R3 / R2, rel=1e-6)
+    assert abs(gain2[0]) == pytest.approx(R3 / R2, rel=1e-6)
+
+
+@pytest.mark.parametrize("model, transistor, error", [
+    (2.0, 1.0, 20 * math.log10(2)),
+    (1.0, 2.0, 20 * math.log10(2)),
+    (110e-6, 100e-6, 0.827854),
+    (99.32e-6, 99.34e-6, 0.00174891),
+])
+def test_noise_error_is_the_ratio_in_db(model, transistor, error):
+    assert bench.noise_error_db(model, transistor) == pytest.approx(error, rel=1e-5)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    (0.0, 1e-4), (1e-4, 0.0), (-1e-4, 1e-4), (math.nan, 1e-4), (1e-4, math.inf),
+])
+def test_noise_error_of_a_missing_figure_fails(model, transistor):
+    with pytest.raises(MeasureError, match="output noise is"):
+        bench.noise_error_db(model, transistor)
+
+
 def test_plot_of_a_missing_curve_fails(tmp_path, capsys):
     from mellow.model import plot
     assert plot.main(["--run", str(tmp_path), "--sndr", str(tmp_path / "a.png"),

@@ -44,6 +44,14 @@ def transistor_figures(run, temperature):
     return response["f3db_mhz"], noise_rms, distortion["hd3_dbc"], distortion["vppd_out"]
 
 
+def noise_error_db(model_rms, transistor_rms):
+    """Magnitude of the model's output noise against the transistors', dB."""
+    for name, value in (("model", model_rms), ("transistor", transistor_rms)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"the {name} output noise is {value:.4g} Vrms")
+    return abs(20 * math.log10(model_rms / transistor_rms))
+
+
 def build(folder, header, netlist, dc_options=DC_OPTIONS):
     """Simulate the blocks and return the model's parts."""
     passive_run = runs.simulate("passives", folder, header, netlist)
@@ -147,6 +155,7 @@ def measure(argv=None):
         ("transistor_f3db_mhz", f3db_mhz),
         ("model_vn_out_uvrms", model_noise * 1e6),
         ("transistor_vn_out_uvrms", noise_rms * 1e6),
+        ("noise_error_db", noise_error_db(model_noise, noise_rms)),
         ("ota_a0_db", 20 * math.log10(a0)),
         ("ota_gbw_mhz", unity / 1e6),
         ("ota_pm_open_deg", margin),
