@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -20,13 +21,16 @@ def rise(t, when, high=VDD):
 
 
 def write_startup(folder, ready_at=4e-6, ready_fall=None, vdiff_final=0.2, vdiff_tau=100e-9,
-                  vcm_final=0.898):
+                  vcm_final=0.898, bump=None):
     t = np.linspace(0, STOP, 10001)
     vdd = np.clip(t / RAMP_END, 0, 1) * VDD
     ready = rise(t, ready_at) if ready_at is not None else np.zeros(len(t))
     if ready_fall is not None:
         ready = np.minimum(ready, VDD - rise(t, ready_fall))
     vdiff = vdiff_final * (1 - np.exp(-np.clip(t - 2.5e-6, 0, None) / vdiff_tau))
+    if bump is not None:
+        start, stop, height = bump
+        vdiff = vdiff + np.where((t > start) & (t < stop), height, 0.0)
     vcm = vcm_final * vdd / VDD
     wrdata.write(folder / "startup.txt", "time", t,
                  {"vdd": vdd, "ready": ready, "vdiff": vdiff, "vcm": vcm}, digits=12)
@@ -51,6 +55,28 @@ def test_good_start_prints_the_error(tmp_path, capsys):
     assert values["cm_error_mv"] == pytest.approx(2.0, abs=1e-6)
     assert values["t_ready_us"] == pytest.approx(2.0005, abs=1e-6)
     assert values["vdiff_settled_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert values["vcm_settled_mv"] == pytest.approx(898.0, abs=1e-6)
+    # vdiff enters 200 +- 5 mV 100 ns ln 40 after it starts at 2.5 us
+    assert values["t_diff_valid_us"] == pytest.approx(0.5 + 0.1 * math.log(40), abs=1e-5)
+
+
+def test_ready_ahead_of_the_output_gives_both_times(tmp_path, capsys):
+    write_startup(tmp_path, ready_at=2.5e-6, vdiff_tau=300e-9)
+    reasons, values = outcome(capsys, tmp_path)
+    assert len(reasons) == 1 and "moves" in reasons[0]
+    assert values["t_ready_us"] == pytest.approx(0.5005, abs=1e-6)
+    assert values["t_diff_valid_us"] == pytest.approx(0.5 + 0.3 * math.log(40), abs=1e-5)
+    assert values["vcm_settled_mv"] == pytest.approx(898.0, abs=1e-6)
+    assert "cm_error_mv" not in values
+
+
+@pytest.mark.parametrize("height", [0.02, -0.02])
+def test_output_valid_after_its_last_excursion(tmp_path, capsys, height):
+    write_startup(tmp_path, ready_at=3.5e-6, bump=(6e-6, 6.5e-6, height))
+    reasons, values = outcome(capsys, tmp_path)
+    assert len(reasons) == 1 and "moves 20 mV" in reasons[0]
+    assert values["t_diff_valid_us"] == pytest.approx(4.5, abs=2e-3)
+    assert values["t_ready_us"] == pytest.approx(1.5005, abs=1e-6)
 
 
 def test_error_above_target_is_positive_too(tmp_path, capsys):
@@ -77,7 +103,7 @@ def test_incomplete_start_withholds_the_figure(tmp_path, capsys, case, settings,
     reasons, values = outcome(capsys, tmp_path)
     assert len(reasons) == 1 and message in reasons[0], case
     assert "cm_error_mv" not in values
-    assert "vdiff_settled_mv" in values
+    assert "vdiff_settled_mv" in values and "vcm_settled_mv" in values
     assert ("t_ready_us" in values) == (settings.get("ready_at", 4e-6) is not None)
 
 

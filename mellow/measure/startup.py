@@ -7,7 +7,8 @@ stays within --diff-tol of its settled value from that rise on, and the
 settled vdiff is within --expected-tol of --expected-diff. Otherwise a line
 starting with "startup:" gives the reason, the exit status is still 0, and
 the missing figure fails its row. Settled values are means over the last
---final-window of the record.
+--final-window of the record. Times are printed from --ramp-end: the rise of
+ready, and the last entry of vdiff into its --diff-tol band.
 """
 
 import sys
@@ -75,10 +76,14 @@ def measure(argv=None):
     common_mode = waveform.window_mean(t, vcm, window_start, t[-1])
 
     rise = waveform.first_crossing(t, ready, args.vdd / 2, "rising")
+    valid = waveform.last_entry(t, vdiff, settled - args.diff_tol, settled + args.diff_tol, t[0])
     figures = []
     if rise is not None:
         figures.append(("t_ready_us", (rise - args.ramp_end) * 1e6))
+    if valid is not None:
+        figures.append(("t_diff_valid_us", (valid - args.ramp_end) * 1e6))
     figures.append(("vdiff_settled_mv", settled * 1e3))
+    figures.append(("vcm_settled_mv", common_mode * 1e3))
 
     reason = reason_to_withhold(args, t, ready, vdiff, rise, settled)
     if reason is None:
