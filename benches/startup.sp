@@ -1,11 +1,13 @@
-start-up with enable held high while vdd and vcm ramp together, 200 mV differential dc input
+start-up with enable held high while vdd, vcm, the reference and the logic drivers ramp together, 200 mV differential dc input
 .include spice/mellow_biquad.spice
 .include spice/filter_core.spice
 .include build/sequencer/sequencer.spice
 .include benches/fixture.spice
 
-* vdd, vcm and the mixer's common mode ramp from zero in 1 us, ending at 1.1 us
+* every supply, vcm and the mixer's common mode ramp from zero in 1 us, ending at 1.1 us
 vdd vdd 0 pwl(0 0 100n 0 1.1u {vdd})
+vbench vbench 0 pwl(0 0 100n 0 1.1u {vdd})
+vdrv vdrv 0 pwl(0 0 100n 0 1.1u {vdd})
 vref vcm_ramp 0 pwl(0 0 100n 0 1.1u 0.9)
 rvcm vcm_ramp vcm 200
 cvcm vcm 0 20p
@@ -13,8 +15,6 @@ vsp vsp vcm_ramp dc 0.1
 vsn vsn vcm_ramp dc -0.1
 xmix vsp vsn inp inn mixer
 
-vbench vbench 0 {vdd}
-vdrv vdrv 0 {vdd}
 xref ibias vbench ref_source
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 ven en_src 0 {vdd}
