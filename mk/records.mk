@@ -102,7 +102,7 @@ records-model-floor: records-netlists
 # design review R4 at transistor level, at tt: slower supply ramps with en
 # high, and a start from every state code with vdd up at t = 0 (codes 0 to 7
 # with rst low, and 12, the RUN code with rst high)
-REC_STARTUP_BENCHES := startup_10us startup_100us
+REC_STARTUP_BENCHES := startup_10us startup_100us startup_late_ref
 REC_FORCED_CODES := 0,1,2,3,4,5,6,7,12
 
 .PHONY: records-startup records-forced records-seq

@@ -1,0 +1,54 @@
+start-up with enable held high while vdd, vcm and the logic drivers ramp together and the bias reference arrives 1 us later, 200 mV differential dc input
+.include spice/mellow_biquad.spice
+.include spice/filter_core.spice
+.include build/sequencer/sequencer.spice
+.include benches/fixture.spice
+
+* vdd, the logic drivers' supply, vcm and the mixer's common mode ramp from zero in 1 us, ending at 1.1 us
+vdd vdd 0 pwl(0 0 100n 0 1.1u {vdd})
+vdrv vdrv 0 pwl(0 0 100n 0 1.1u {vdd})
+vref vcm_ramp 0 pwl(0 0 100n 0 1.1u 0.9)
+rvcm vcm_ramp vcm 200
+cvcm vcm 0 20p
+vsp vsp vcm_ramp dc 0.1
+vsn vsn vcm_ramp dc -0.1
+xmix vsp vsn inp inn mixer
+
+* late reference
+* The mirror's own supply rises from 2.05 to 2.15 us, so ibias is absent
+* through the ramp and reaches 99% of its level about 1 us after it.
+vbench vbench 0 pwl(0 0 2.05u 0 2.15u {vdd})
+xref ibias vbench ref_source
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+ven en_src 0 {vdd}
+xclk clk_src clk vdrv logic_driver
+xen en_src en vdrv logic_driver
+
+xdut inp inn outp outn vcm ibias clk en ready vdd 0 mellow_biquad
+xload outp outn adc_load
+
+* the clock source's breakpoints and trtol=0.2 resolve every edge of the
+* sequencer's cells, so the step limit can be 10 ns
+.options klu trtol=0.2
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(vdd) v(ready) i(vbench)
+tran 0.1n 8.1u 0 10n
+let vdiff = v(outp)-v(outn)
+let vcm = (v(outp)+v(outn))/2
+let vdd = v(vdd)
+let ready = v(ready)
+wrdata startup.txt vdd ready vdiff vcm
+
+* ibias is the bench supply's current less the mirror's own 10 uA branch
+let ibias = -i(vbench) - 10u
+meas tran ibias_end avg ibias from=7.6u to=8.1u
+let ibias_level = 0.99 * ibias_end
+meas tran ibias_at when ibias=$&ibias_level rise=last
+let ibias_ua = ibias_end * 1e6
+let t_ref_us = (ibias_at - 1.1u) * 1e6
+echo "ibias_ua = $&ibias_ua"
+echo "t_ref_us = $&t_ref_us"
+.endc
+.end
