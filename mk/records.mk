@@ -115,3 +115,10 @@ records-startup: records-netlists records-seq
 
 records-forced: records-netlists records-seq
 	$(call rec_sim,forced,records/startup.toml,forced_state,--corner tt --at code=$(REC_FORCED_CODES),$$bench )
+
+# ibias arriving 1 us after the supply ramp, alone, because records-startup
+# stops at the first bench that gives no figure
+.PHONY: records-startup-late
+
+records-startup-late: records-netlists records-seq
+	$(call rec_sim,startup,records/startup.toml,startup_late_ref,--corner tt,$$bench )
