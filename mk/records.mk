@@ -102,7 +102,7 @@ records-model-floor: records-netlists
 # design review R4 at transistor level, at tt: slower supply ramps with en
 # high, and a start from every state code with vdd up at t = 0 (codes 0 to 7
 # with rst low, and 12, the RUN code with rst high)
-REC_STARTUP_BENCHES := startup_10us startup_100us
+REC_STARTUP_BENCHES := startup_10us startup_100us startup_late_ref
 REC_FORCED_CODES := 0,1,2,3,4,5,6,7,12
 
 .PHONY: records-startup records-forced records-seq
@@ -115,3 +115,10 @@ records-startup: records-netlists records-seq
 
 records-forced: records-netlists records-seq
 	$(call rec_sim,forced,records/startup.toml,forced_state,--corner tt --at code=$(REC_FORCED_CODES),$$bench )
+
+# ibias arriving 1 us after the supply ramp, alone, because records-startup
+# stops at the first bench that gives no figure
+.PHONY: records-startup-late
+
+records-startup-late: records-netlists records-seq
+	$(call rec_sim,startup,records/startup.toml,startup_late_ref,--corner tt,$$bench )
