@@ -14,6 +14,7 @@ include mk/sizing.mk
 include mk/sequencer.mk
 include mk/layout.mk
 include mk/records.mk
+include mk/resistors.mk
 
 netlists: $(NETLISTS)
 
