@@ -13,7 +13,8 @@ import re
 import sys
 from pathlib import Path
 
-WIDTHS = {"sky130_fd_pr__res_high_po_0p35": 0.35, "sky130_fd_pr__res_high_po_1p41": 1.41}
+WIDTHS = {f"sky130_fd_pr__res_high_po_{name}": width for name, width in
+          (("0p35", 0.35), ("0p69", 0.69), ("1p41", 1.41), ("2p85", 2.85), ("5p73", 5.73))}
 PARAMETER = re.compile(r"\b(W|L|MF)=([0-9.eE+-]+)")
 
 
