@@ -12,9 +12,9 @@ xmix vsp vsn inp inn mixer
 xdut inp inn outp outn vcm ibias 0 vdd 0 0 vdd 0 vdd vdd 0 filter_core
 xload outp outn adc_load
 
-* one segment of an integrator resistor, against an ideal resistor of the same value, to show that the poly model makes thermal noise
+* one unit of an integrator resistor, against an ideal resistor of the same value, to show that the poly model makes thermal noise
 itest 0 rtest dc 0 ac 1
-xrtest rtest 0 0 sky130_fd_pr__res_high_po_0p35 L=1.02
+xrtest rtest 0 0 sky130_fd_pr__res_high_po_0p69 L=3.52
 iref 0 rref dc 0 ac 1
 rref rref 0 10k
 

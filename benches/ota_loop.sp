@@ -17,10 +17,11 @@ xbias ibias pd pd_b fc vbn vcn vcp vbp vbcm vdd 0 bias
 vsp vsp 0 dc 0.9
 vsn vsn 0 dc 0.9
 xmix vsp vsn inp inn mixer
-xrp1 inp rp 0 sky130_fd_pr__res_high_po_0p35 l=6.62
-xrp2 rp sum1p 0 sky130_fd_pr__res_high_po_0p35 l=6.62
-xrn1 inn rn 0 sky130_fd_pr__res_high_po_0p35 l=6.62
-xrn2 rn sum1n 0 sky130_fd_pr__res_high_po_0p35 l=6.62
+* two strips of rcnet's width each, 14.7 kOhm as R1
+xrp1 inp rp 0 sky130_fd_pr__res_high_po_0p69 l=14.52
+xrp2 rp sum1p 0 sky130_fd_pr__res_high_po_0p69 l=14.52
+xrn1 inn rn 0 sky130_fd_pr__res_high_po_0p69 l=14.52
+xrn2 rn sum1n 0 sky130_fd_pr__res_high_po_0p69 l=14.52
 
 * integrator under test, its common-mode loop broken at cmo (c1) and cmi (cmi1)
 xota1 sum1n sum1p o1p o1n vcm c1 cmi1 pd pd_b clamp vbn vcn vcp vbp vbcm vdd 0 ota
@@ -29,10 +30,11 @@ xc1n sum1n o1n sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1 m=1
 xload1 o1p o1n adc_load
 
 * next integrator: its input resistors into the virtual ground of a second drawn ota
-xr4p1 o1p r4p 0 sky130_fd_pr__res_high_po_0p35 l=6.62
-xr4p2 r4p sum2p 0 sky130_fd_pr__res_high_po_0p35 l=6.62
-xr4n1 o1n r4n 0 sky130_fd_pr__res_high_po_0p35 l=6.62
-xr4n2 r4n sum2n 0 sky130_fd_pr__res_high_po_0p35 l=6.62
+* 15.8 kOhm as R4
+xr4p1 o1p r4p 0 sky130_fd_pr__res_high_po_0p69 l=15.68
+xr4p2 r4p sum2p 0 sky130_fd_pr__res_high_po_0p69 l=15.68
+xr4n1 o1n r4n 0 sky130_fd_pr__res_high_po_0p69 l=15.68
+xr4n2 r4n sum2n 0 sky130_fd_pr__res_high_po_0p69 l=15.68
 xota2 sum2n sum2p o2p o2n vcm c2 c2 pd pd_b clamp vbn vcn vcp vbp vbcm vdd 0 ota
 xc2p sum2p o2p sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1 m=1
 xc2n sum2n o2n sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1 m=1
