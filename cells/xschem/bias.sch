@@ -60,9 +60,9 @@ C {lab_pin.sym} 520 270 0 1 {name=l29 lab=p1}
 C {lab_pin.sym} 480 300 0 0 {name=l30 lab=vcp}
 C {lab_pin.sym} 520 330 0 1 {name=l31 lab=vbp}
 C {lab_pin.sym} 520 300 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 300 0 0 {name=MP2 L=1 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=MP2 L=3 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 680 300 0 0 {name=l34 lab=vcp}
+C {lab_pin.sym} 680 300 0 0 {name=l34 lab=vcq}
 C {lab_pin.sym} 720 330 0 1 {name=l35 lab=vcn}
 C {lab_pin.sym} 720 300 0 1 {name=l36 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=MN4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -153,13 +153,13 @@ T {four units, 40 uA into the vbp reference} 935 32 0 0 0.12 0.12 {}
 T {lvt diode at 10 uA, a large Vsg puts vcp below the fold sources} 135 332 0 0 0.12 0.12 {}
 T {i_d and L of the fold sources at 40 uA} 335 332 0 0 0.12 0.12 {}
 T {cascode, holds MP1 at the drain voltage of its copies} 535 332 0 0 0.12 0.12 {}
-T {copy of MP3, 10 uA into the vcn diode} 735 332 0 0 0.12 0.12 {}
+T {a unit of MP5, 10 uA into the vcn diode, saturated down to 1.62 V} 735 332 0 0 0.12 0.12 {}
 T {long diode at 10 uA, a large Vgs sets vcn for the nmos cascodes} 135 632 0 0 0.12 0.12 {}
 T {a quarter of MP1, 10 uA for vbcm} 335 632 0 0 0.12 0.12 {}
 T {cascode, as MP1C} 535 632 0 0 0.12 0.12 {}
 T {i_d and L of the cmfb tail at 10 uA} 735 632 0 0 0.12 0.12 {}
-T {switch, closed in BIAS only} 135 932 0 0 0.12 0.12 {}
-T {eight units, 80 uA pull vbp to its level in BIAS} 335 932 0 0 0.12 0.12 {}
+T {switch, closed for the fast charge} 135 932 0 0 0.12 0.12 {}
+T {eight units, 80 uA slew vbp down at the start of BIAS} 335 932 0 0 0.12 0.12 {}
 T {pulls vbn off in power-down} 535 932 0 0 0.12 0.12 {}
 T {pulls vcn off in power-down} 735 932 0 0 0.12 0.12 {}
 T {pulls vbcm off in power-down} 935 932 0 0 0.12 0.12 {}
@@ -167,3 +167,34 @@ T {pulls vbp off in power-down} 135 1232 0 0 0.12 0.12 {}
 T {pulls vcp off in power-down} 335 1232 0 0 0.12 0.12 {}
 T {cascode, holds MN2 at the drain voltage of its copies} 535 1232 0 0 0.12 0.12 {}
 T {cascode, holds MN5 at the cmfb tail drain voltage} 735 1232 0 0 0.12 0.12 {}
+T {vcq reference and fast-charge diode} 40 1680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1800 0 0 {name=MN6 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1770 0 1 {name=l201 lab=vcq}
+C {lab_pin.sym} 80 1800 0 0 {name=l202 lab=vbn}
+C {lab_pin.sym} 120 1830 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 120 1800 0 1 {name=l204 lab=vss}
+T {one unit, 10 uA into the vcq diode, no cascode so vcq never waits for vcn} 135 1832 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1800 0 0 {name=MP5 L=3 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 280 1800 0 0 {name=l206 lab=vcq}
+C {lab_pin.sym} 320 1830 0 1 {name=l207 lab=vcq}
+C {lab_pin.sym} 320 1800 0 1 {name=l208 lab=vdd}
+T {a quarter of MP1 as a diode at 10 uA, the low overdrive of vbp} 335 1832 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1800 0 0 {name=MS6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1770 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 480 1800 0 0 {name=l210 lab=pd_b}
+C {lab_pin.sym} 520 1830 0 1 {name=l211 lab=vcq}
+C {lab_pin.sym} 520 1800 0 1 {name=l212 lab=vdd}
+T {pulls vcq off in power-down} 535 1832 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1800 0 0 {name=MF3 L=3 W=192 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1770 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 680 1800 0 0 {name=l214 lab=vbp}
+C {lab_pin.sym} 720 1830 0 1 {name=l215 lab=fcp}
+C {lab_pin.sym} 720 1800 0 1 {name=l216 lab=vdd}
+T {twice MP1 at its L, so MF2 adds slew to vbp but does not move its level} 735 1832 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=MF4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 1 {name=l217 lab=fcp}
+C {lab_pin.sym} 880 1800 0 0 {name=l218 lab=fc}
+C {lab_pin.sym} 920 1830 0 1 {name=l219 lab=vbp}
+C {lab_pin.sym} 920 1800 0 1 {name=l220 lab=vss}
+T {switch, closed for the fast charge} 935 1832 0 0 0.12 0.12 {}
