@@ -1,5 +1,6 @@
 module sequencer #(
     parameter int BIAS_CYCLES = 12,
+    parameter int CHARGE_CYCLES = 6,
     parameter int CM_CYCLES = 6,
     parameter int SETTLE_CYCLES = 28
 ) (
@@ -110,7 +111,7 @@ module sequencer #(
       state <= state_next;
       count <= count_next;
       pd <= state_next == OFF;
-      fc <= state_next == BIAS;
+      fc <= state_next == BIAS && count_next < CHARGE_CYCLES;
       clamp <= state_next == OFF || state_next == BIAS;
       rst <= state_next != SETTLE && state_next != RUN;
       ready <= state_next == RUN;

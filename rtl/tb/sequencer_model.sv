@@ -11,6 +11,9 @@ package sequencer_model_pkg;
 
   localparam int SYNC_STAGES = 2;
 
+  // cycles at the start of BIAS with fc high
+  localparam int CHARGE_CYCLES = 6;
+
   // cycles spent in each state with en high
   function automatic int length_of(input phase_t phase);
     case (phase)
@@ -21,11 +24,11 @@ package sequencer_model_pkg;
     endcase
   endfunction
 
-  // outputs as {pd, fc, clamp, rst, ready}
-  function automatic logic [4:0] outputs_of(input phase_t phase);
+  // outputs as {pd, fc, clamp, rst, ready}, in cycle `cycle` of the phase
+  function automatic logic [4:0] outputs_of(input phase_t phase, input int cycle = 0);
     case (phase)
       OFF: return 5'b10110;
-      BIAS: return 5'b01110;
+      BIAS: return cycle < CHARGE_CYCLES ? 5'b01110 : 5'b00110;
       CM: return 5'b00010;
       SETTLE: return 5'b00000;
       RUN: return 5'b00001;
@@ -35,7 +38,9 @@ package sequencer_model_pkg;
 
   function automatic phase_t phase_of(input logic [4:0] outputs);
     for (int phase = OFF; phase <= RUN; phase++) begin
-      if (outputs === outputs_of(phase_t'(phase))) return phase_t'(phase);
+      if (outputs === outputs_of(phase_t'(phase)) ||
+          outputs === outputs_of(phase_t'(phase), length_of(phase_t'(phase)) - 1))
+        return phase_t'(phase);
     end
     return INVALID;
   endfunction
@@ -89,6 +94,6 @@ module sequencer_model (
     end
   end
 
-  assign {pd, fc, clamp, rst, ready} = outputs_of(phase);
+  assign {pd, fc, clamp, rst, ready} = outputs_of(phase, cycles);
 
 endmodule
