@@ -11,8 +11,6 @@ set sizes {
     M7B  pfet_01v8     291.2 2    8 2
     M3A  pfet_01v8_lvt 20    0.5  2 1
     M3B  pfet_01v8_lvt 20    0.5  2 1
-    M10A pfet_01v8     1     0.15 1 1
-    M10B pfet_01v8     1     0.15 1 1
     MDA1 nfet_01v8_lvt 4     0.15 1 1
     MDA2 nfet_01v8_lvt 4     0.15 1 1
     MDB1 nfet_01v8_lvt 4     0.15 1 1
@@ -35,6 +33,7 @@ set sizes {
     CM6  pfet_01v8_lvt 32    1.5  1 2
     CM7  nfet_01v8     13.7  2    1 2
     CM8  nfet_01v8     4     0.5  1 1
+    CM9  nfet_01v8_lvt 8     0.15 1 2
 }
 
 # passives: resistor W, L and series segments; capacitor unit W, L and array
@@ -56,7 +55,6 @@ set nets {
     M2A {fp vbp vdd}    M2B {fn vbp vdd}
     M7A {outp vbp vdd}  M7B {outn vbp vdd}
     M3A {gp vcp fp}     M3B {gn vcp fn}
-    M10A {fp pd_b vdd}  M10B {fn pd_b vdd}
     MDA1 {outp clamp da} MDB1 {outn clamp db}
     MDA2 {da pd_b gp}   MDB2 {db pd_b gn}
     M4A {gp vcn sp}     M4B {gn vcn sn}
@@ -68,7 +66,7 @@ set nets {
     CM3 {ctail vbcm vss}
     CM4 {xa xa vdd}     CM5 {xb xb vdd}
     CM6 {cmo xb vdd}    CM7 {nd cmo vss}
-    CM8 {cmo vcn nd}
+    CM8 {cmo vcn nd}    CM9 {vs clamp vcm}
     DI  {vss vss vss}   DC  {vss vss vss}
     RZA {gp zp}         RZB {gn zn}
     RS1 {outp vs}       RS2 {outn vs}
@@ -80,13 +78,13 @@ set nets {
 # rows from left to right, each the mirror image of itself about x = 0; F is a substrate fence,
 # DI and DC the dummies of the input pair and of the cmfb pair, :4 puts four gencells in one
 # slot, and a slash stacks passives in one column from the top
-set prow {M10A M3A M2A M2B M7A M7B CM4 CM5 CM6 CM6 CM5 CM4 M7A M7B M2A M2B M3B M10B}
-set nrow {MDA1 MDA2 M8A M6A M4A M9 M5A M5B M0 CM3 CM7 F DI M1A M1B F DC CM1 CM2
-          CM2 CM1 DC F M1B M1A DI F CM7 CM3 M0 M5A M5B CM8 M4B M6B M8B MDB2 MDB1}
+set prow {M3A M2A M2B M7A M7B CM4 CM5 CM6 CM6 CM5 CM4 M7A M7B M2A M2B M3B}
+set nrow {MDA1 MDA2 M8A M6A M4A M9 M5A M5B M0 CM3 CM7 F DI M1A M1B F CM9 DC CM1 CM2
+          CM2 CM1 DC CM9 F M1B M1A DI F CM7 CM3 M0 M5A M5B CM8 M4B M6B M8B MDB2 MDB1}
 set crow {CCA RZA CS1/RS1 CS3 CS2/RS2 RZB CCB}
 
 # n-row terminals that leave downwards into the lower channel, or both ways
-set lower {CM1:g CM2:g}
+set lower {CM1:g CM2:g CM9:d CM9:s}
 set through {M6A:d M6A:g M6B:d M6B:g}
 
 # channel tracks from the top; a pair puts its first net on metal2 and its second on metal4
@@ -683,15 +681,18 @@ proc tracks {channel entries} {
 tracks upper $upper_tracks
 tracks lower $lower_tracks
 
-# stubs of different nets must keep apart
+# stubs of different nets must keep apart; those of one net that end side by side closer
+# than the metal3 spacing are joined where they meet
 set n [llength $stubs]
 for {set i 0} {$i < $n} {incr i} {
     lassign [lindex $stubs $i] xa a0 a1 na
     for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
         lassign [lindex $stubs $j] xb b0 b1 nb
-        if {$na ne $nb && abs($xa - $xb) < 0.7 && $a0 < $b1 + 0.7 && $b0 < $a1 + 0.7} {
-            error "stubs of $na and $nb clash at x = $xa"
-        }
+        if {abs($xa - $xb) >= 0.7 || $a0 >= $b1 + 0.7 || $b0 >= $a1 + 0.7} continue
+        if {$na ne $nb} {error "stubs of $na and $nb clash at x = $xa"}
+        set lo [expr {max($a0, $b0) - 0.2}]
+        set hi [expr {min($a1, $b1) + 0.2}]
+        if {$hi > $lo} {rect m3 $xa $lo $xb $hi}
     }
 }
 

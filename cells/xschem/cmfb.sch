@@ -14,6 +14,7 @@ C {iopin.sym} -300 -180 0 0 {name=p5 lab=vcn}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=cmo}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -90 0 0 {name=p8 lab=vss}
+C {iopin.sym} -300 -60 0 0 {name=p9 lab=clamp}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 0 0 0 {name=R1 W=0.35 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=vs}
@@ -71,7 +72,7 @@ C {lab_pin.sym} 720 870 0 1 {name=l39 lab=nd}
 C {lab_pin.sym} 680 900 0 0 {name=l40 lab=cmo}
 C {lab_pin.sym} 720 930 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 720 900 0 1 {name=l42 lab=vss}
-T {i_d 3.5, gm/ID near 20 divides the mirror errors, 190 um2 for offset} 135 332 0 0 0.12 0.12 {}
+T {i_d 3.5, gm/ID near 20 divides the mirror errors, 144 um2 for offset} 135 332 0 0 0.12 0.12 {}
 T {i_d 4.1, wide for headroom under the pair at ss} 535 332 0 0 0.12 0.12 {}
 T {i_d 55, strong inversion for matching, small for the xb pole} 135 632 0 0 0.12 0.12 {}
 T {i_d 55, strong inversion for matching, small for the xb pole} 335 632 0 0 0.12 0.12 {}
@@ -84,3 +85,9 @@ T {with R1 the lag zero near 1.3 MHz} 535 -28 0 0 0.12 0.12 {}
 T {common-mode gain falls 3 times between the lag pole and zero} 935 -28 0 0 0.12 0.12 {}
 T {as R1} 335 -28 0 0 0.12 0.12 {}
 T {as C1} 735 -28 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=M9 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l90 lab=vs}
+C {lab_pin.sym} 880 300 0 0 {name=l91 lab=clamp}
+C {lab_pin.sym} 920 330 0 1 {name=l92 lab=vcm}
+C {lab_pin.sym} 920 300 0 1 {name=l93 lab=vss}
+T {lvt, holds vs at vcm while the clamps hold, so the pair sits balanced and cmo cannot latch} 935 332 0 0 0.12 0.12 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {fold sources, second-stage loads, power-down pull-ups} 40 -120 0 0 0.3 0.3 {}
+T {fold sources, second-stage loads} 40 -120 0 0 0.3 0.3 {}
 T {cascodes, drivers, power-down pull-downs} 40 180 0 0 0.3 0.3 {}
 T {input pair, fold cascodes} 40 480 0 0 0.3 0.3 {}
 T {tail, fold sinks} 40 780 0 0 0.3 0.3 {}
@@ -46,16 +46,6 @@ C {lab_pin.sym} 720 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 720 30 0 1 {name=l15 lab=outn}
 C {lab_pin.sym} 720 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M10A L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 880 0 0 0 {name=l18 lab=pd_b}
-C {lab_pin.sym} 920 30 0 1 {name=l19 lab=fp}
-C {lab_pin.sym} 920 0 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M10B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1080 0 0 0 {name=l22 lab=pd_b}
-C {lab_pin.sym} 1120 30 0 1 {name=l23 lab=fn}
-C {lab_pin.sym} 1120 0 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 300 0 0 {name=M3A L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l25 lab=fp}
 C {lab_pin.sym} 80 300 0 0 {name=l26 lab=vcp}
@@ -151,10 +141,11 @@ C {lab_pin.sym} 900 1330 0 0 {name=l95 lab=vcn}
 C {lab_pin.sym} 1100 1170 0 1 {name=l96 lab=cmo}
 C {lab_pin.sym} 1100 1210 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 1100 1250 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 1100 1290 0 1 {name=l99 lab=clamp}
 T {i_d 44, L=3 for mismatch, the largest share of the output offset} 135 32 0 0 0.12 0.12 {}
 T {i_d 44, L=3 for mismatch, the largest share of the output offset} 335 32 0 0 0.12 0.12 {}
-T {i_d 44 at L=2 on the L=3 vbp, so about 166 uA at tt, short to keep their area} 535 32 0 0 0.12 0.12 {}
-T {i_d 44 at L=2 on the L=3 vbp, so about 166 uA at tt, short to keep their area} 735 32 0 0 0.12 0.12 {}
+T {i_d 44 at L=2 on the L=3 vbp, so 194 uA at tt, short to keep their area} 535 32 0 0 0.12 0.12 {}
+T {i_d 44 at L=2 on the L=3 vbp, so 194 uA at tt, short to keep their area} 735 32 0 0 0.12 0.12 {}
 T {i_d 50, lvt for headroom under the sources} 135 332 0 0 0.12 0.12 {}
 T {i_d 50, lvt for headroom under the sources} 335 332 0 0 0.12 0.12 {}
 T {i_d 8.1, gm2 near 3 gm1, fT over 20 GBW} 535 332 0 0 0.12 0.12 {}
@@ -186,5 +177,12 @@ C {lab_pin.sym} 1520 270 0 1 {name=l312 lab=db}
 C {lab_pin.sym} 1480 300 0 0 {name=l313 lab=pd_b}
 C {lab_pin.sym} 1520 330 0 1 {name=l314 lab=gn}
 C {lab_pin.sym} 1520 300 0 1 {name=l315 lab=vss}
-T {driver diode-connected in BIAS only (clamp and not pd), so its gate starts at its own operating point and the loads run into the driver, not into the clamps} 1335 32 0 0 0.12 0.12 {}
+T {driver diode-connected in BIAS only (clamp and not pd), so the loads run into the driver, not into the clamps} 1335 32 0 0 0.12 0.12 {}
 T {second switch of the pair, open in power-down so the clamps hold the outputs at vcm with no current} 1335 332 0 0 0.12 0.12 {}
+T {pulls cmi to vss in power-down, so the fold sinks carry nothing} 935 632 0 0 0.12 0.12 {}
+T {992 Ohm against 1/gm2 of 440 Ohm, the Miller zero in the left half-plane near 110 MHz} 135 1232 0 0 0.12 0.12 {}
+T {as RZA} 335 1232 0 0 0.12 0.12 {}
+T {four 18 um plates, 2.64 pF, with gm1 the GBW of 44 MHz} 535 1232 0 0 0.12 0.12 {}
+T {as CCA} 735 1232 0 0 0.12 0.12 {}
+T {as MDA1} 1535 50 0 0 0.12 0.12 {}
+T {as MDA2} 1535 350 0 0 0.12 0.12 {}
