@@ -27,7 +27,8 @@ xload outp outn adc_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(en) v(ready) v(vcm) v(xdut.clamp)
+save v(outp) v(outn) v(en) v(ready) v(vcm) v(xdut.clamp) v(xdut.pd) v(xdut.fc) i(vdd)
++ v(xdut.xcore.cm1) v(xdut.xcore.cm2)
 tran 0.1n 5u 0 10n
 * the pin first, because the next line makes vcm a vector of its own
 let vref = v(vcm)
@@ -36,6 +37,12 @@ let vcm = (v(outp)+v(outn))/2
 let en = v(en)
 let ready = v(ready)
 let clamp = v(xdut.clamp)
-wrdata wake.txt en vdiff vcm ready vref clamp
+let pd = v(xdut.pd)
+let fc = v(xdut.fc)
+let idd = -i(vdd)
+* each ota's cmo, which filter_core ties to its cmi
+let cmo1 = v(xdut.xcore.cm1)
+let cmo2 = v(xdut.xcore.cm2)
+wrdata wake.txt en vdiff vcm ready vref clamp pd fc idd cmo1 cmo2
 .endc
 .end
