@@ -42,7 +42,9 @@ xopen inp inn o1p o1n outp outn o1p o1n outp outn vcm cm1 cm1 cm2 cm2
 .nodeset v(xota2.da)=0.77 v(xota2.db)=0.77
 * pmos gate lines and the cmfb's pmos diodes, at their drop below vdd. The cmfb's
 * nets carry the extracted ota's names (xcmfb_*); with --schematic they are
-* xcmfb.*, and ngspice warns that these guesses name no node and skips them
+* xcmfb.*, and ngspice skips the plain-number guess on vs with a warning but
+* stops with a .nodeset syntax error on the computed ones below, so a schematic
+* run of a bench that includes this file needs the xcmfb_xa and xcmfb_xb lines removed
 .nodeset v(vcp)={vdd-1.15} v(vbp)={vdd-1.22}
 .nodeset v(xota1.xcmfb_xa)={vdd-0.73} v(xota1.xcmfb_xb)={vdd-0.73}
 .nodeset v(xota2.xcmfb_xa)={vdd-0.73} v(xota2.xcmfb_xb)={vdd-0.73}
