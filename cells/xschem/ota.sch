@@ -180,7 +180,7 @@ C {lab_pin.sym} 1520 300 0 1 {name=l315 lab=vss}
 T {driver diode-connected in BIAS only (clamp and not pd), so the loads run into the driver, not into the clamps} 1335 32 0 0 0.12 0.12 {}
 T {second switch of the pair, open in power-down so the clamps hold the outputs at vcm with no current} 1335 332 0 0 0.12 0.12 {}
 T {pulls cmi to vss in power-down, so the fold sinks carry nothing} 935 632 0 0 0.12 0.12 {}
-T {992 Ohm against 1/gm2 of 440 Ohm, the Miller zero in the left half-plane near 110 MHz} 135 1232 0 0 0.12 0.12 {}
+T {992 Ohm against 1/gm2 of 400 Ohm at tt, the Miller zero in the left half-plane near 100 MHz} 135 1232 0 0 0.12 0.12 {}
 T {as RZA} 335 1232 0 0 0.12 0.12 {}
 T {four 18 um plates, 2.64 pF, with gm1 the GBW of 44 MHz} 535 1232 0 0 0.12 0.12 {}
 T {as CCA} 735 1232 0 0 0.12 0.12 {}
