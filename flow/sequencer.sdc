@@ -7,8 +7,8 @@ create_clock -name clk -period 50 [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk en}]
 
 # loads
-# clamp reaches the clamps and the driver switches of both otas, well under
-# 0.4 pF with wiring; the other outputs a few switch gates each
+# clamp reaches the clamps, the driver switches and the cmfb sense switches of
+# both otas, well under 0.4 pF with wiring; the other outputs a few switch gates each
 set_load 0.4 [get_ports clamp]
 set_load 0.05 [get_ports {pd pd_b fc clamp_b rst rst_b ready}]
 set_output_delay 0 -clock clk [all_outputs]
