@@ -251,3 +251,8 @@ def test_bias_that_never_starts_fails(tmp_path, capsys):
 def test_bias_shorter_than_its_average_fails(tmp_path, capsys):
     write_wake(tmp_path)
     assert "shorter than" in failure(capsys, tmp_path, "--bias-skip", "640e-9")
+
+
+def test_bias_after_the_release_fails(tmp_path, capsys):
+    write_wake(tmp_path, pd_fall=RELEASE + 100e-9, fc_rise=None, points=[RELEASE + 100e-9])
+    assert "clamp falls before BIAS starts" in failure(capsys, tmp_path)
