@@ -17,12 +17,17 @@ module sequencer #(
 );
 
   // gray sequence, so every step changes one state bit. The codes also let
-  // clamp and ready share their flops with state[1] and state[2].
-  localparam logic [2:0] OFF = 3'b010;
-  localparam logic [2:0] BIAS = 3'b011;
-  localparam logic [2:0] CM = 3'b001;
-  localparam logic [2:0] SETTLE = 3'b000;
-  localparam logic [2:0] RUN = 3'b100;
+  // clamp_b and ready share their flops with state[1] and state[2].
+  // Every flop resets to 0, so OFF is the all-zero code and the outputs that
+  // are high in OFF are stored as their complements. A reset too weak to set
+  // a flop at a low supply then cannot leave a later state: with set and reset
+  // flops mixed, a 1 us supply ramp at ss and -40 C left the old all-zero
+  // code, SETTLE, and ready rose before the output was valid.
+  localparam logic [2:0] OFF = 3'b000;
+  localparam logic [2:0] BIAS = 3'b001;
+  localparam logic [2:0] CM = 3'b011;
+  localparam logic [2:0] SETTLE = 3'b010;
+  localparam logic [2:0] RUN = 3'b110;
 
   localparam int LONGEST = BIAS_CYCLES > CM_CYCLES
       ? (BIAS_CYCLES > SETTLE_CYCLES ? BIAS_CYCLES : SETTLE_CYCLES)
@@ -42,7 +47,7 @@ module sequencer #(
   // clock gate
   // the gate closes only once every output holds its RUN value, because a
   // power-up straight into the RUN code leaves the output flops at random.
-  assign running = state == RUN && !pd && !fc && !clamp && !rst && ready;
+  assign running = state == RUN && pd_b && !fc && clamp_b && rst_b && ready;
   assign gate = en && !running;
 
   (* keep *)
@@ -101,26 +106,26 @@ module sequencer #(
       sync <= '0;
       state <= OFF;
       count <= '0;
-      pd <= 1'b1;
+      pd_b <= 1'b0;
       fc <= 1'b0;
-      clamp <= 1'b1;
-      rst <= 1'b1;
+      clamp_b <= 1'b0;
+      rst_b <= 1'b0;
       ready <= 1'b0;
     end else begin
       sync <= {sync[0], 1'b1};
       state <= state_next;
       count <= count_next;
-      pd <= state_next == OFF;
+      pd_b <= state_next != OFF;
       fc <= state_next == BIAS && count_next < CHARGE_CYCLES;
-      clamp <= state_next == OFF || state_next == BIAS;
-      rst <= state_next != SETTLE && state_next != RUN;
+      clamp_b <= state_next != OFF && state_next != BIAS;
+      rst_b <= state_next == SETTLE || state_next == RUN;
       ready <= state_next == RUN;
     end
   end
 
   // complements
-  assign pd_b = ~pd;
-  assign clamp_b = ~clamp;
-  assign rst_b = ~rst;
+  assign pd = ~pd_b;
+  assign clamp = ~clamp_b;
+  assign rst = ~rst_b;
 
 endmodule

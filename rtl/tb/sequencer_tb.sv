@@ -206,19 +206,19 @@ module sequencer_tb;
     force dut.sync = forced_sync;
     if (count_full) force dut.count = '1;
     else force dut.count = '0;
-    force dut.pd = forced_outputs[4];
+    force dut.pd_b = ~forced_outputs[4];
     force dut.fc = forced_outputs[3];
-    force dut.clamp = forced_outputs[2];
-    force dut.rst = forced_outputs[1];
+    force dut.clamp_b = ~forced_outputs[2];
+    force dut.rst_b = ~forced_outputs[1];
     force dut.ready = forced_outputs[0];
     #1;
     release dut.state;
     release dut.sync;
     release dut.count;
-    release dut.pd;
+    release dut.pd_b;
     release dut.fc;
-    release dut.clamp;
-    release dut.rst;
+    release dut.clamp_b;
+    release dut.rst_b;
     release dut.ready;
 
     // a consistent RUN stays, gate closed
