@@ -69,7 +69,7 @@ Operating conditions
    * - clk
      - 20 MHz
 
-The figures below come from ``signoff run`` in the run of ``.ci/run`` on commit 79af45d (a fresh clone with an empty HOME), at three corners: tt (1.8 V, 25 C), ss_n40C_1v62 with the resistors and capacitors high, and ff_85C_1v98 with the resistors and capacitors low. f3db is held at -40, 25 and 85 C at each of them. Both OTAs are simulated from the extraction of the drawn ota (capacitance only), every other analog block from its schematic, and the sequencer from its routed netlist as kit-cell transistors. The crossings of the ranges, mismatch over 30 seeds and the sequencer's start-up records are in doc/records.rst.
+The figures below come from ``signoff run`` in the run of ``.ci/run`` on commit 03bca23 (a fresh clone with an empty HOME), at three corners: tt (1.8 V, 25 C), ss_n40C_1v62 with the resistors and capacitors high, and ff_85C_1v98 with the resistors and capacitors low. f3db is held at -40, 25 and 85 C at each of them. Both OTAs are simulated from the extraction of the drawn ota (capacitance only), every other analog block from its schematic, and the sequencer from its routed netlist as kit-cell transistors. The crossings of the ranges, mismatch over 30 seeds and the sequencer's start-up records are in doc/records.rst.
 
 Operation
 ---------
@@ -97,11 +97,11 @@ A rising en passes a two-flop synchroniser and starts the sequence below. Every 
      - until en is high, two-flop synchroniser
    * - BIAS
      - 0
-     - 1
+     - 1, then 0
      - 1
      - 1
      - 0
-     - 12 cycles, 600 ns
+     - 12 cycles, 600 ns, fc high for the first 6
    * - CM
      - 0
      - 0
@@ -124,13 +124,13 @@ A rising en passes a two-flop synchroniser and starts the sequence below. Every 
      - 1
      - until en falls
 
-In BIAS the bias lines charge, with fc adding current to the heavily loaded vbp line. Each OTA's driver is diode-connected, so the second-stage loads run into their own drivers and the clamps carry only the few microamperes that 50 kOhm passes. In CM the clamps open and each OTA sits in unity feedback across its shorted capacitor while its common-mode loop settles. In SETTLE the filter settles from zero charge before ready rises.
+In BIAS the bias lines charge. For its first 6 cycles the fast charge (fc) adds 80 uA to the pull-down of the heavily loaded vbp line and switches a diode of twice the reference's width onto it, so the line slews three times faster and still settles at its own level. fc falls 300 ns before the clamps release. Each OTA's driver is diode-connected, so the second-stage loads run into their own drivers and the clamps carry only the few microamperes that 50 kOhm passes. While the clamps hold, each cmfb's sense node is tied to vcm, so the common-mode loop is open and cmo holds its RUN value. In CM the clamps open and each OTA sits in unity feedback across its shorted capacitor while its common-mode loop settles. In SETTLE the filter settles from zero charge before ready rises.
 
 .. figure:: wake.png
 
    Wake-up with 200 mV of differential DC input, from the wake runs of the signoff run at the three corners. The dotted line is ready.
 
-ready must not be taken as a valid output when en is high during a supply ramp slower than about 1 us. On ramps of 10 us and 100 us the sequence ends while vdd is still below its range, and the output is valid 1.5 us and 15.6 us after ready (doc/records.rst).
+ready must not be taken as a valid output when en is high during a supply ramp slower than about 1 us, or when ibias arrives after the supply. On ramps of 10 us and 100 us the sequence ends while vdd is still below its range, and the output is valid 1.5 us and 15.6 us after ready, and with ibias arriving 1 us after a 1 us ramp it is valid 0.87 us after ready (doc/records.rst).
 
 Characteristics
 ---------------
@@ -139,7 +139,7 @@ Every row of the specification and of the project, with its limit and its least,
 
 .. include:: datasheet_rows.rst
 
-In this kit's ngspice models res_high_po and its fixed-width devices have their voltage coefficient commented out and cap_mim_m3_1 has none, so no HD3 figure includes poly or MIM nonlinearity. The output noise is an estimate from .noise.
+The rows are signed off on the kit's combined models, which signoff loads. In them res_high_po and its fixed-width devices have their voltage coefficient commented out and cap_mim_m3_1 has none, so no HD3 figure in the table includes poly or MIM nonlinearity. The kit's standard ngspice library loads per-device res_high_po models with body and end voltage coefficients. With them (``make records-resistors`` on commit e070fa3, extracted ota) f3db at tt is 0.950 MHz against 0.956 MHz, and HD3 of filter_core at 0.8 Vppd is -88.3, -83.0 and -98.2 dBc at tt, ss and ff against -118.7, -120.2 and -116.7 dBc, while f3db spans 0.691 to 1.360 MHz over the nine points, because those models move each resistor by about 17% at the resistor corners (doc/records.rst). The output noise is an estimate from .noise.
 
 .. figure:: ac_response.png
 
@@ -165,9 +165,9 @@ The model of errors and noise (doc/model.rst) takes the OTAs' gain, poles, noise
 Area
 ----
 
-The ota with its cmfb is drawn, one layout for both OTAs, and takes 22,040 um2 (ota.area_um2 of the signoff run of signoff/ota.toml, extracted). The rest of the analog core is not drawn. The sequencer, placed and routed by the stock OpenROAD flow, is a 47 x 47 um block (2,235 um2) with 707 um2 of cells.
+The ota with its cmfb is drawn, one layout for both OTAs, and takes 22,978 um2 (ota.area_um2 of the signoff run of signoff/ota.toml, extracted). The rest of the analog core is not drawn. The sequencer, placed and routed by the stock OpenROAD flow, is a 47 x 47 um block (2,235 um2) with 704 um2 of cells.
 
-The macro's area is an estimate of 73,800 um2 (``python3 -m mellow.area --ota-area 22040 --sequencer-area 2235``), not a layout. It counts the two drawn OTAs, each MIM capacitor of the undrawn cells with 1 um of spacing around its plate, the W*L of their transistors and res_high_po bodies scaled by the drawn ota's own ratio of area to device area, and the sequencer's routed block.
+The macro's area is an estimate of 95,700 um2 (``python3 -m mellow.area --ota-area 22978 --sequencer-area 2235``), not a layout. It counts the two drawn OTAs, each MIM capacitor of the undrawn cells with 1 um of spacing around its plate, the W*L of their transistors and res_high_po bodies scaled by the drawn ota's own ratio of area to device area, and the sequencer's routed block.
 
 .. figure:: ota_layout.png
 

@@ -71,7 +71,7 @@ The plan was reviewed against the specification and the locked limits before any
      - CI time depends on spreading the macro transients
      - minor
      - Runs are spread over the cores by signoff, macro transients are kept to 10 us, use KLU with trtol=0.2 (supply 0.1) and a 10 ns step limit, and the two configurations run side by side (P4)
-     - the CI log's time in README.md. The three faults built so far aim at the ac bench, at LVS and at the sequencer's Icarus bench.
+     - the CI log's time in README.md. The four planted faults aim at short runs: rcnet_c2_decimal at the ac bench (row f3db), bias_mn1_decade at the noise bench (row noise), sequencer_gate_code at the sequencer's Icarus bench (row seq_bench) and layout_miller_bypass at the drawn ota's LVS.
    * - S1
      - hd3_error_db and cm_error_mv have only an upper limit, so a model 5 dB optimistic or an output common mode stuck at 0.1 V would pass
      - blocks two rows as checks
@@ -81,7 +81,7 @@ The plan was reviewed against the specification and the locked limits before any
 Review of the first landing
 ---------------------------
 
-The landed filter was run again and its waveforms were read, which found the cases C1 to C7. The plan of the repair was then read by one reviewer, who found P1 to P4.
+The landed filter was run again and its waveforms were read, which found the cases C1 to C7. A reading of the repair plan against the requirements then found P1 to P4.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The landed filter was run again and its waveforms were read, which found the cas
    * - C5
      - The output common mode had a sigma of 10.3 mV over the 30 seeds at tt, and 3.5 mV of systematic error
      - blocks wake and startup under mismatch
-     - The error amplifier's pair runs at gm/ID near 20 with 190 um2 per device, the pmos mirror is 1:1, and a lag in the sense network holds the common-mode crossover near 9 MHz
+     - The error amplifier's pair runs at gm/ID near 20 with 144 um2 per device (96 x 1.5 um), the pmos mirror is 1:1, and a lag in the sense network holds the common-mode crossover near 9 MHz
      - offset bench in CI with the row offset_cm, every one of 30 seeds within 10 mV
    * - C6
      - bias, rcnet and wake carried no reason beside each size
@@ -152,3 +152,98 @@ The landed filter was run again and its waveforms were read, which found the cas
      - blocks R4 as a check
      - Each state code is forced with vdd, vcm and en already at their levels at t = 0, and a RUN code with RUN outputs counts as a consistent RUN
      - ``make -f mk/records.mk records-forced`` at tt (doc/records.rst): every code reaches RUN in order and the consistent RUN stays
+
+Review of the second and third landings
+---------------------------------------
+
+The landed macro was signed off again in a fresh clone, and its netlists, layout and waveforms were read beside one operating-point run, one transient and a few model runs, which found D1 to D8. D4 and D5 are open: D4 is met by the ota's common-centroid layout, and the records of D5 are rerun once every block is extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Through BIAS the fast charge held vbp at the 120 uA level, so every pmos copy carried about three times its current (4.1 to 4.3 mA static), and with each driver diode-connected the common-mode loop's sign inverted and cmo latched at 1.06 to 1.25 V. fc and clamp fell on the same clock edge
+     - blocks wake as a check, costs supply current
+     - A switched pmos diode of twice MP1 (MF3, MF4) carries the fast charge's 80 uA, so vbp stops at its own level. fc is high for the first 6 of the 12 BIAS cycles, 300 ns before the clamps release. An lvt switch on clamp (cmfb M9) holds the sense node vs at vcm while the clamps hold, so cmo and cmi sit at their RUN value with the loop open
+     - wake bench in CI at three corners: rows wake_idd_bias (largest one-clock mean of the supply current after the first 100 ns of BIAS, at most 1.6 mA) and wake_cmo (cmo's distance from its RUN value at release, at most 10 mV), beside wake_diff, wake_cm, wake_vcm_pin and wake_release: 1.45 to 1.47 mA and 0.87 to 2.7 mV in the CI run on commit 03bca23, against 4.1 to 4.4 mA and 250 to 813 mV before. seq_bench checks fc against the behavioural model
+   * - D2
+     - In power-down M10A/B held the fold nodes at vdd and M8A/B the driver gates at vss, so the lvt cascodes M3A/B leaked 1.165 uA at ff, 85 C
+     - costs idd_pd margin
+     - M10A/B removed
+     - supply bench at ff_85C_1v98 in CI (row idd_pd, 0.30 uA in the CI run on commit 03bca23 against 1.48 uA before), and the wake rows
+   * - D3
+     - The startup bench held the reference's supply and the clk and en drivers at full supply from t = 0, so a late reference was never seen
+     - hides a start-up miss
+     - vbench and vdrv ramp with vdd in the startup bench and in the 10 us and 100 us decks. A record starts the reference 1 us after the ramp
+     - startup bench in CI at three corners (rows startup and startup_diff), and ``make records-startup-late`` at tt, which misses (listed in signoff/pending as startup_late_ref, doc/records.rst)
+   * - D4
+     - The ota's matched mirrors are not common-centroid, vdd enters the cell at one end, each differential pair runs its halves on two metals, the p row has no dummies and the pins lie inside the routing channel
+     - costs offset and symmetry, unchecked
+     - open: the ota is redrawn with every matched group common-centroid, dummies at the array ends, each pair on one metal with mirrored neighbours, supply from both ends and pins on the edge, with a written calculation of the drop between matched halves
+     - open: a command bench of the ota's own configuration that prints the largest centroid offset of each matched group and the capacitance asymmetry of each differential net pair from the drawn GDS and its extraction, with a layout fault that reorders one matched array
+   * - D5
+     - The crossing, mismatch and R5 records predate the last ota change and name no commit, and a records sentence contradicts its own table
+     - records out of date
+     - open: the records are rerun on the landed circuit once every block is extracted, each naming its commit
+     - open: ``make records`` on the assembled macro
+   * - D6
+     - The model's OTA noise term could be doubled with every model test passing, because the one noise test used OTAs with no noise and pytest's default absolute tolerance exceeded every noise density
+     - leaves a model figure untested
+     - A known-answer test of the OTA noise term in an ideal network, and noise tests with no absolute tolerance
+     - tests/test_model.py in ``make test``, and the model bench in CI at tt (row model_noise, within 1 dB)
+   * - D7
+     - Untrue size reasons (cmfb pair area, ota load current, bias MP2 out of saturation at 1.62 V), missing reasons (RZ, CC, M9, M10), documents that disagreed on the planted faults, and a document that named who reviewed
+     - minor
+     - MP2 mirrors a low-overdrive diode of its own (MP5 on vcq) and keeps 0.25 to 0.30 V of margin at 1.62 V, every device carries a true reason, the documents cite the faults check, and this table says what was found
+     - the schematics and ``make check-schematic-sizes``; the faults check of ``signoff run`` in CI
+   * - D8
+     - signoff's combined models leave out res_high_po's voltage coefficient, and the landed 0.35 x 1.02 um unit is the one that the kit's per-device models judge most differently: -60.8 dBc of HD3 at 0.8 Vppd and an f3db 8.4% low at tt with them
+     - costs the stretch HD3 row for users of the kit's standard library
+     - R1, R3 and R4 are strings of one 0.69 x 3.52 um unit, four in parallel, whose two models agree within 0.3% at tt, and R2 is two 5.73 um strips that drift with the body, so Q rises where f0 falls. Rows stay signed off on the combined models
+     - ac bench in CI at nine points (row f3db), and ``make records-resistors``, which records f3db at the nine points and HD3 at three corners with the per-device models (rows unit_models, f3db_models and hd3_perdevice met, f3db_perdevice missed at ss and ff and listed in signoff/pending)
+
+Review of the layout plan
+-------------------------
+
+The Layout section of the architecture and the plan of the layout work were read against the requirements before that work began, which found L1 to L5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The macro's LVS needs the sequencer netlist of the very flow run whose GDS is placed, while the flow buffers ports, repairs fanout and builds the clock tree
+     - blocks the macro's LVS
+     - open: the flow runs once in the build, and its routed netlist, typed out as SPICE with every cell that has devices, is the one sequencer netlist of the benches and the macro's LVS, with no buffer on clk ahead of the gate
+     - open: the LVS of the assembled macro in its own configuration (listed in signoff/pending as macro)
+   * - L2
+     - Once a block is drawn every bench simulates its extraction, so a circuit fault patched into its schematic alone changes nothing
+     - blocks a fault as a check
+     - open: a fault whose host is drawn (rcnet_c2_decimal once rcnet is drawn, bias_mn1_decade once bias is) patches the schematic and the layout script together, so LVS still matches and the extraction carries the slip
+     - open: the faults check of ``signoff run`` with the drawn rcnet and bias (listed in signoff/pending as rcnet and bias)
+   * - L3
+     - A resistor unit chosen on an HD3 record of one resistor model would be judged on f3db with the other
+     - costs f3db or HD3
+     - The unit's two models agree within 1% at tt, f3db stays signed off on the combined models, and a record gives f3db and HD3 with the per-device ones beside them (D8)
+     - ``make records-resistors`` (rows unit_models and f3db_models), and the ac bench in CI
+   * - L4
+     - Per-block configurations that rerun macro transients would add a third wave of 5 to 10 minute runs, and the macro's configuration is a serial chain
+     - costs CI time
+     - open: bias's row runs on a short filter_core transient, wake's at tt only, the tone deck stops at its last sample, and the macro's configuration starts first
+     - open: the CI log's time, with the bias, wake and macro configurations
+   * - L5
+     - Repairs, the ota's matching and rcnet drawn in one piece of work would leave its records stale before it ended
+     - costs stale records
+     - The repairs come first on the schematics, then the ota and rcnet are drawn, then bias, wake and the assembly, and the records are rerun once at the end (D5)
+     - the repairs of D1 to D3 and D6 to D8 on the schematics, signed off in CI; the rest open

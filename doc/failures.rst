@@ -51,7 +51,7 @@ A wake bench that measured the output common mode twice
    The first wake runs after the clamp repair printed the same excursion for the vcm pin as for the outputs. The deck computed the pin's vector after a vector of its own named vcm, so v(vcm) returned the output common mode. The pin's vector is now taken first.
 
 Output common mode spread of 10 mV sigma
-   Over the 30 seeds at tt the output common mode had a sigma of 10.3 mV, and -3.6 mV of systematic error (offset bench). Runs with the mismatch of one group of devices removed at a time showed the cmfb's M5, its pair, its M6 and the bias mirrors as the largest shares, because the error amplifier's pair ran in strong inversion and divided every current error of the cmo path by a small gm. M6 also saw 0.16 V more drain voltage than M5, and the old cmfb tail sat near triode. The pair now runs at gm/ID near 20 with 190 um2 per device, the pmos mirror is 1:1 at longer gates, and a lag in the sense network (400 kOhm per side with 1.2 pF to vss) holds the common-mode crossover near 9 MHz. Every seed now lies within 6.7 mV (schematic) and 5.2 mV (extracted ota) of 0.9 V.
+   Over the 30 seeds at tt the output common mode had a sigma of 10.3 mV, and -3.6 mV of systematic error (offset bench). Runs with the mismatch of one group of devices removed at a time showed the cmfb's M5, its pair, its M6 and the bias mirrors as the largest shares, because the error amplifier's pair ran in strong inversion and divided every current error of the cmo path by a small gm. M6 also saw 0.16 V more drain voltage than M5, and the old cmfb tail sat near triode. The pair now runs at gm/ID near 20 with 144 um2 per device (96 x 1.5 um), the pmos mirror is 1:1 at longer gates, and a lag in the sense network (400 kOhm per side with 1.2 pF to vss) holds the common-mode crossover near 9 MHz. Every seed now lies within 6.7 mV (schematic) and 5.2 mV (extracted ota) of 0.9 V.
 
 Reference starved at the slow corner
    At ss and -40 C the nfet switch in series with ibias had its source at 0.73 V and barely conducted, so the ibias pin rose to 1.51 V, the bench's mirror left saturation and the reference fell to about 8 uA. The switch is now an lvt device of twice the width.
@@ -109,3 +109,55 @@ Every point of the stage sweeps through gmin stepping
 
 Ready before a valid output on a slow supply ramp (open)
    With en high through a supply ramp of 10 us or 100 us, the sequencer finishes its 2.45 us wake-up while vdd is still 1.25 V or 0.86 V, so ready rises 1.5 us or 15.6 us before the differential output settles, and the startup measure withholds cm_error_mv (records-startup at tt, doc/records.rst). Nothing in the macro senses the supply. A supply-good signal that holds the sequencer in reset, or a rule that en rises only once vdd is in range, is an architecture change for review, and nothing was tried. The case is listed in signoff/pending as startup_slow_ramp.
+
+Fast charge holding vbp at three times its level
+   The fast charge pulled 80 uA (MF2) from vbp through the MP1 diode for the whole of BIAS, so vbp sat at the 120 uA level (0.426, 0.176 and 0.681 V against 0.577, 0.302 and 0.849 V in RUN at tt, ss and ff), every pmos copy carried about three times its current and the core drew 4.1 to 4.3 mA static in BIAS (operating points of filter_core on the schematic, from a deck outside the project). fc also fell on the clock edge that released the clamps. A pmos of twice MP1 (MF3) is now switched onto vbp by MF4 together with MF2, so the added current raises the slew of the line but the diode sits at its own current density, and fc is high for the first 6 of the 12 BIAS cycles, so the fast charge ends 300 ns before the clamps release. vbp in BIAS now lies within 3 mV of its RUN value and the static BIAS current is 1.55 mA at tt with fc high and 1.45 mA after it (operating points of filter_core on the schematic, from a deck outside the project).
+
+Common-mode loop latched in BIAS
+   With each driver diode-connected in BIAS, more fold-sink current lowers the output instead of raising it, so the common-mode loop's sign is inverted and the cmfb ran to its rail (cmo 1.06 to 1.25 V against 0.77 to 0.81 V in RUN, schematic operating points), and the clamps released a railed loop (cmo 250 to 813 mV from its RUN value at release, wake bench, extracted ota). An lvt switch on clamp (cmfb M9) now ties the sense node vs to vcm while the clamps hold, so the error amplifier's pair is balanced and cmo, which filter_core ties to cmi, holds its RUN value with the loop open. At release cmo lies within 3 mV of its RUN value (row wake_cmo, CI run on commit 03bca23), and the output common mode moves by 69 to 172 mV after release against 116 to 540 mV before (wake bench, CI run on commit 03bca23).
+
+Fold cascodes leaking in power-down
+   In power-down M10A/B pulled each fold node fp to vdd while M8A/B held the driver gate gp at vss, so the lvt cascodes M3A/B held the whole supply with gate and source at vdd and drew 1.165 uA of the 1.206 uA of static analog current at ff, 85 C, 1.98 V (operating point of filter_core on the schematic, from a deck outside the project). M10A/B are removed. fp now floats near 0.5 V in power-down and reaches its RUN level about 240 ns into BIAS, well before the clamps release (a wake run with the schematic ota at tt, outside the project), and the static analog current at that corner is 0.036 uA.
+
+MP2 out of saturation at the low supply
+   MP2, which feeds the vcn diode, copied the lvt vcp diode MP3, whose overdrive of 0.5 to 0.69 V is what puts vcp below the fold sources. At 1.62 V MP2 was 0.04 to 0.20 V short of saturation at every corner and carried 8.5 to 8.8 uA, so vcn followed vdd (operating points of filter_core on the schematic, from a deck outside the project). MP2 now mirrors a diode of its own at low overdrive (MP5 on line vcq, fed by an uncascoded vbn unit MN6, pulled off in power-down by MS6), which depends on vbn alone and so cannot deadlock with the cascoded references. MP2 has 0.25 to 0.30 V of margin at 1.62 V and carries 9.8 to 10.0 uA.
+
+MN2C in triode when slow and cold (open)
+   The cascode MN2C of the vbp reference runs in triode at ss, -40 C and 1.62 V (0.053 V across it against a saturation voltage of 0.145 V, operating point of filter_core on the schematic from a deck outside the project), before and after the repairs above, while MN2 below it keeps 0.14 V of margin and carries its 39.5 uA. vbp is 0.30 V there, so saturating MN2C needs vcn at about 1.06 V or less, while the cmfb's cascode M8 over M7 needs 1.07 V or more. A short MN2C (L = 0.15 um) gave -0.002 V and cut MN2's margin to 0.08 V, and was not kept. The rows hold at that corner, and the case stays open for the bias cell's layout.
+
+Same-net metal3 stubs too close in the ota layout
+   Removing M10A/B and widening the n row for the cmfb switch left two outp stubs on metal3 0.09 um apart (m3.2). The drawing script now joins stubs of one net that end closer than the spacing rule.
+
+The landed resistor unit under the kit's per-device models
+   The kit's standard ngspice library models each fixed-width res_high_po with body and end voltage coefficients, and the cubic term of its end resistance raises a negative quantity (the voltage across the device less 1.7 V) with pow(x, 3), which ngspice evaluates as the cube of the magnitude (pow(-2, 3) gives 8 in ngspice 45), so that term takes the wrong sign. Under those models the landed 0.35 x 1.02 um unit reads about 6% above the combined models that sign off, moves by 30% at the resistor corners, and the whole filter gave -60.8 dBc of HD3 at 0.8 Vppd and an f3db 8.4% low at tt (filter_core hd3 and ac decks of records-resistors). R1, R3 and R4 are now strings of one 0.69 x 3.52 um unit, four strings in parallel, whose two models agree within 0.3% at tt, and R2 is two 5.73 um strips in series. The narrow unit's ends, about a fifth of its value, still carry no temperature coefficient in the combined models, and the wide R2 drifts with the body and moves most at the resistor corners, so Q rises where f0 falls (architecture, Filter and Budgets). Three networks were tried, each on the ac bench at the nine points (combined models, extracted ota) and records-resistors at tt, ss and ff:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Network
+        - f3db, nine points, combined (MHz)
+        - f3db, per-device against combined, tt
+        - HD3, per-device, tt, ss, ff (dBc)
+      * - 0.69 x 2.62 um unit, R2 four 5.73 x 45.08 um strips
+        - 0.762 to 1.229
+        - -1.54%
+        - -85.8, -80.8, -95.5
+      * - 0.69 x 3.52 um unit, same R2
+        - 0.760 to 1.236
+        - -0.76%
+        - -88.3, -83.0, -98.2
+      * - 0.69 x 3.52 um unit, R2 one 5.73 x 184 um strip
+        - 0.760 to 1.235
+        - -0.63%
+        - not run
+
+   The kept network is the second unit with R2 as two strips of 91.45 um, which can be drawn in common-centroid order. It trades about 0.4% of the combined f3db margin against the first for agreement of the two models within 1%. With a single width for every resistor the nine points spread from 0.734 to 1.281 MHz (1.41 um units, a screen outside the project). With the per-device models f3db misses its row at ss and ff, because those models move every unit by about 17% at the resistor corners (listed in signoff/pending as f3db_perdevice).
+
+Model tests that checked no noise density
+   pytest's approx adds an absolute tolerance of 1e-12 by default, which is wider than any noise density, so the tests of the resistor noise and of the noise fit's white and flicker terms passed with kT doubled, and doubling the OTAs' noise term in the model left every model test passing. Those tests now use an absolute tolerance of zero, and a known-answer test of the OTA noise term compares the model's output density in an ideal network with noise gains worked out from its nodal equations. Doubling or dropping the term, or swapping the two OTAs' densities, each fails it (planted in a scratch copy).
+
+ready ahead of the output when ibias arrives late (open)
+   With a 1 us supply ramp, en high and ibias reaching its 10 uA 1.01 us after the ramp, at tt, the fast charge and the clamps have ended before the reference arrives. The output common mode falls to 8 mV and swings to 1.80 V during SETTLE, ready rises at 1.90 us after the ramp while the common mode is still 0.86 V high, and the differential output is within 5 mV of its settled value only from 2.77 us (records-startup-late). The macro then recovers to the same 198.42 mV and 899.70 mV as with the reference on time. The sequencer counts clock cycles and nothing in the macro senses ibias or the bias lines. A bias-good input or a rule that en rises only once ibias is present is an architecture change for review, and nothing was tried. The case is listed in signoff/pending as startup_late_ref.
+
+A weak reset at low supply that left the sequencer in SETTLE
+   Once the startup bench ramped the logic drivers with vdd, en reached the sequencer about 0.2 V behind vdd, so en was low against the logic for the first 0.65 us of the ramp and reset the flops at 0.6 to 0.8 V of supply. At ss and -40 C the reset flops cleared there, but the set flops (pd, clamp, rst and state[1]) did not set, so the register left the ramp as 000, which was then SETTLE with SETTLE's outputs. The sequencer ran 28 cycles of SETTLE and raised ready 1.15 us after the ramp, while the bias lines were still charging and the output common mode went to 1.6 V, so the startup measure withheld cm_error_mv (startup bench at ss_n40C_1v62 in the CI run on commit 489d8b2, the only row that failed there). Every flop of the sequencer now resets to 0: OFF is the all-zero code (BIAS 001, CM 011, SETTLE 010, RUN 110), and pd, clamp and rst are kept as their complements pd_b, clamp_b and rst_b. The same ramp then leaves OFF and runs the whole sequence, and ready rises 2.15 us after the ramp with the output valid from 1.82 us (startup bench at ss_n40C_1v62, signoff sim on commit e070fa3).

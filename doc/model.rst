@@ -53,17 +53,17 @@ Distortion
 
 Each stage injects its current less its linear part into the node that it drives, and the network is solved at every harmonic of one base frequency until the injected currents settle (harmonic balance). Weak distortion settles by fixed-point passes to 1e-13 of the largest phasor; stronger distortion falls back to Newton's method from the solution at the level below. A tone uses the polynomial fits while every stage input stays inside their box and the grids beyond, and a level that leaves the grids ends a sweep.
 
-HD3 is taken at the hd3 bench's tone and level, 200 kHz at 0.405 V peak differential at the mixer, and compared with a 10 us transient of filter_core at the same tone and level, measured over 5 to 10 us as the hd3 bench does. IM3 is the larger of the products at 300 kHz and 600 kHz for two equal tones at 400 kHz and 500 kHz, each at half that level. SNDR counts the harmonics up to 1 MHz as distortion and the model's own noise from 1 kHz to 1 MHz, and is swept from 60 dB below the hd3 level in 1 dB steps. res_high_po and cap_mim_m3_1 are linear in the kit's ngspice models, so neither the model nor the transistor run includes poly or MIM nonlinearity.
+HD3 is taken at the hd3 bench's tone and level, 200 kHz at 0.405 V peak differential at the mixer, and compared with a 10 us transient of filter_core at the same tone and level, measured over 5 to 10 us as the hd3 bench does. IM3 is the larger of the products at 300 kHz and 600 kHz for two equal tones at 400 kHz and 500 kHz, each at half that level. SNDR counts the harmonics up to 1 MHz as distortion and the model's own noise from 1 kHz to 1 MHz, and is swept from 60 dB below the hd3 level in 1 dB steps. res_high_po and cap_mim_m3_1 are linear in the kit's combined models, which signoff loads, so neither the model nor the transistor run includes poly or MIM nonlinearity. The kit's per-device resistor models carry voltage coefficients, and records-resistors gives HD3 with them (doc/records.rst).
 
 Noise
 -----
 
-Each side's resistors and the mixer's resistors contribute their thermal noise at the corner's temperature through the half-circuit transimpedance to the output, and each OTA's input noise enters as a voltage in series with its differential input.
+Each side's resistors and the mixer's resistors contribute their thermal noise at the corner's temperature through the half-circuit transimpedance to the output, and each OTA's input noise enters as a voltage in series with its differential input. The bench prints noise_error_db, the magnitude of the model's integrated output noise against the .noise estimate of filter_core in dB, which the row model_noise holds within 1 dB at tt. tests/test_model.py checks the OTA term against an ideal network whose noise gains are worked out from its nodal equations, with unequal white densities on the two OTAs in both orders.
 
 Results at tt
 -------------
 
-``signoff sim signoff/mellow_biquad.toml model --corner tt --out build/sim/model_tt`` on commit 90038bc took 2 min 22 s on one core. Both OTAs are the extraction of the drawn ota, every other block its schematic.
+The figures below come from the model bench of the ``signoff run`` in the CI run on commit 03bca23. Both OTAs are the extraction of the drawn ota, every other block its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -72,27 +72,30 @@ Results at tt
      - Model
      - Transistors (filter_core)
    * - HD3 at 0.8 Vppd, 200 kHz (dBc)
-     - -117.92
-     - -119.33
+     - -117.08
+     - -118.68
    * - hd3_error_db (row model_hd3, at most 3)
-     - 1.40
+     - 1.60
      -
    * - f3db (MHz)
-     - 0.9553
-     - 0.9559
+     - 0.9555
+     - 0.9561
    * - output noise, 1 kHz to 1 MHz (uVrms)
-     - 99.32
-     - 99.34 (.noise estimate)
+     - 100.30
+     - 100.32 (.noise estimate)
+   * - noise_error_db (row model_noise, at most 1)
+     - 0.0021
+     -
    * - peak SNDR (dB, stretch row at least 70)
-     - 78.82 at 0.897 Vrms (2.54 Vppd)
+     - 78.76 at 0.909 Vrms (2.57 Vppd)
      -
    * - IM3, two tones of 0.2025 V peak each (dBc)
-     - -105.17
+     - -104.77
      -
 
-Without the first stage's nonlinearity the model gives -115.6 dBc, and without the second stage's -128.3 dBc (same run, stages linearised one at a time), so the second stage dominates and the first stage's distortion cancels part of it. The SNDR peaks 10 dB above the hd3 level and falls to 67 dB at 12 dB, where the second stage's output reaches the edge of its grid.
+On commit 90038bc, with the network of 0.35 um segments, the model gave -117.92 dBc, and without the first stage's nonlinearity -115.6 dBc and without the second stage's -128.3 dBc (stages linearised one at a time), so the second stage dominates and the first stage's distortion cancels part of it. The SNDR peaks 10 dB above the hd3 level and falls to 67 dB at 12 dB, where the second stage's output reaches the edge of its grid.
 
-The bench was also run once at the other two corners, on commit 3a02900, with ``signoff sim signoff/mellow_biquad.toml model --corner ss_n40C_1v62`` (31 s) and ``--corner ff_85C_1v98`` (2 min 11 s), outside CI, where its rows do not run.
+The bench was also run once at the other two corners, on commit 3a02900 with the network of 0.35 um segments, with ``signoff sim signoff/mellow_biquad.toml model --corner ss_n40C_1v62`` (31 s) and ``--corner ff_85C_1v98`` (2 min 11 s), outside CI, where its rows do not run.
 
 .. list-table:: Model against filter_core at the other corners
    :header-rows: 1
@@ -127,4 +130,4 @@ The bench was also run once at the other two corners, on commit 3a02900, with ``
 Planted fault
 -------------
 
-The circuit fault ``bias_mn1_decade`` draws the vbn reference diode 80 um wide instead of 8 um, so every OTA current falls to about a tenth. It is caught by the noise row. With the same change made by hand on commit 386059a and the netlists rebuilt, the noise bench gave 138 to 214 uVrms over the three corners against 150, and the model bench at tt gave a model GBW of 6.9 MHz, output noise of 179 uVrms (175 from .noise) and a peak SNDR of 64.1 dB. The model's HD3 of -72.15 dBc then lay 0.16 dB from the transistors' -72.00 dBc. The [[fault]] entry itself has not been run through the sign-off's faults check, which first reruns every row on a clean copy of the project.
+The circuit fault ``bias_mn1_decade`` draws the vbn reference diode 80 um wide instead of 8 um, so every OTA current falls to about a tenth. It is caught by the noise row. With the same change made by hand on commit 386059a and the netlists rebuilt, the noise bench gave 138 to 214 uVrms over the three corners against 150, and the model bench at tt gave a model GBW of 6.9 MHz, output noise of 179 uVrms (175 from .noise) and a peak SNDR of 64.1 dB. The model's HD3 of -72.15 dBc then lay 0.16 dB from the transistors' -72.00 dBc. In the CI run on commit 03bca23 the sign-off's faults check planted it in a copy of the project and caught it by the noise row, at 136.7 to 205.2 uVrms over the three corners with two above 150.

@@ -134,19 +134,19 @@ Crossings of the specification's ranges
      - Noise (uVrms)
    * - ss_n40C_1v62
      - ss, high, 1.62 V, -40 C
-     - 0.781, 0.776, 0.768
+     - 0.788, 0.775, 0.760
      - 90.5
      - 73.6
      - 87.7
    * - ff_85C_1v62
      - ff, low, 1.62 V, 85 C
-     - 1.219, 1.212, 1.201
+     - 1.235, 1.217, 1.195
      - 75.1
      - 62.8
      - 108.2
    * - ss_lowrc_n40C_1v62
      - ss, low, 1.62 V, -40 C
-     - 1.286, 1.279, 1.268
+     - 1.313, 1.293, 1.269
      - 76.8
      - 65.3
      - 89.1
@@ -158,7 +158,7 @@ Crossings of the specification's ranges
      - 108.1
    * - ff_highrc_n40C_1v98
      - ff, high, 1.98 V, -40 C
-     - 0.741, 0.735, 0.727
+     - 0.742, 0.730, 0.716
      - 93.7
      - 74.4
      - 88.2
@@ -169,7 +169,7 @@ Crossings of the specification's ranges
      - 71.7
      - 107.4
 
-Every block works at every crossing. Both margins stay above 62 degrees, the noise under 109 uVrms, the offset sigma over 30 seeds between 3.09 and 3.14 mV, and every seed's output common mode within 6.9 mV of 0.9 V. f3db misses its row where the passives cross the transistors: 1.268 to 1.286 MHz with slow transistors and passives low, and 0.727 to 0.741 MHz with fast transistors and passives high. Between slow and fast transistors with the same passives f3db moves by about 5% (0.781 against 0.741 MHz at -40 C with the passives high), through the OTAs' finite bandwidth, and that adds to the passives' own spread where they cross. These two crossings were expected to miss untrimmed (architecture, budgets) and are listed here as misses. They are not corners of the signed-off configuration. Fast and hot at 1.62 V, the one crossing that runs on a signed-off corner, is held in CI by the rows f3db_ff_1v62, pm_diff_ff_1v62 and pm_cm_ff_1v62.
+The f3db column comes from the ac bench alone, rerun with the present network of 0.69 um units and the repaired bias and cmfb by ``signoff sim records/crossings.toml ac --corner CORNERS -j 3`` on commit e070fa3 (about 3 minutes on three cores). The other columns and the figures of this paragraph come from the earlier run with the 0.35 um segments, and are rerun with every block extracted. Every block works at every crossing. Both margins stay above 62 degrees, the noise under 109 uVrms, the offset sigma over 30 seeds between 3.09 and 3.14 mV, and every seed's output common mode within 6.9 mV of 0.9 V. f3db misses its row where the passives cross the transistors: 1.269 to 1.313 MHz with slow transistors and passives low, and 0.716 to 0.742 MHz with fast transistors and passives high. Between slow and fast transistors with the same passives f3db moves by about 6% (0.788 against 0.742 MHz at -40 C with the passives high), through the OTAs' finite bandwidth, and that adds to the passives' own spread where they cross. These two crossings were expected to miss untrimmed (architecture, budgets) and are listed here as misses. They are not corners of the signed-off configuration. Fast and hot at 1.62 V, the one crossing that runs on a signed-off corner, is held in CI by the rows f3db_ff_1v62, pm_diff_ff_1v62 and pm_cm_ff_1v62.
 
 Mismatch on the whole filter
 ----------------------------
@@ -212,7 +212,38 @@ Mismatch on the whole filter
      - 835
      - 6.4
 
-No seed misses a row. With R2, R3 and R4 each a single string the f3db sigma was 0.0203 MHz, because the ends of the 0.35 um segments carry a mismatch of 6.3%/sqrt(w) each in the kit's model. Four parallel strings average it, and the sigma fell to 0.0044 MHz. The output common mode's excursion after release exceeded the 800 mV of its row at every seed, as it did without mismatch, with the ota of that time.
+This table was made with the network of 0.35 um segments and before the repairs of the bias network and the cmfb, and is rerun with every block extracted. A run of the ac bench alone over the same 30 seeds with the present network of 0.69 um units, before the bias and cmfb repairs, gave f3db from 0.953 to 0.960 MHz with a sigma of 0.18%. No seed misses a row. With R2, R3 and R4 each a single string the f3db sigma was 0.0203 MHz, because the ends of the 0.35 um segments carry a mismatch of 6.3%/sqrt(w) each in the kit's model. Four parallel strings average it, and the sigma fell to 0.0044 MHz. The output common mode's excursion after release exceeded the 800 mV of its row at every seed, as it did without mismatch, with the ota of that time.
+
+Resistor models
+---------------
+
+signoff loads the kit's combined models, in which every fixed-width res_high_po calls the generic res_high_po, whose voltage coefficient is commented out. The kit's standard ngspice library loads per-device models of the same devices with body and end voltage coefficients, no edge bias and a wider corner spread. ``make records-resistors`` runs ``records/resistors.toml``, which includes signoff/mellow_biquad.toml: ``mellow.perdevice`` swaps every res_high_po device of rcnet, the ota (RZA/B and the cmfb's sense resistors) and wake for a renamed copy of its per-device model at the corner's resistor corner (727 devices) and runs the ac bench and ``records/filter_hd3.sp``, filter_core with its controls at their RUN levels and the hd3 bench's tone and level, with both models. The ota is the extracted layout and every other block its schematic. The figures below come from its run on commit e070fa3.
+
+.. list-table:: Combined against per-device resistor models (records-resistors, extracted ota, commit e070fa3)
+   :header-rows: 1
+
+   * - Corner
+     - f3db at -40, 25, 85 C, combined (MHz)
+     - f3db at -40, 25, 85 C, per-device (MHz)
+     - HD3 of filter_core at 0.8 Vppd, combined (dBc)
+     - HD3, per-device (dBc)
+   * - tt
+     - 0.971, 0.956, 0.937
+     - 0.946, 0.950, 0.948
+     - -118.7
+     - -88.3
+   * - ss_n40C_1v62
+     - 0.788, 0.775, 0.760
+     - 0.691, 0.701, 0.707
+     - -120.2
+     - -83.0
+   * - ff_85C_1v98
+     - 1.235, 1.217, 1.195
+     - 1.360, 1.348, 1.327
+     - -116.7
+     - -98.2
+
+At tt and 25 C the two models agree within 0.41% on each unit geometry of rcnet at 1 mV and 0.1 V (row unit_models) and within 0.67% on f3db (row f3db_models), and HD3 with the per-device models reaches the stretch limit with 13 dB to spare at its worst corner (row hd3_perdevice). With the per-device models f3db misses its row at ss and ff (row f3db_perdevice, listed in signoff/pending), because those models move every unit by about 17% at the resistor corners against about 12% in the combined models. Their f3db also moves differently with temperature, 0.946 to 0.950 MHz at tt against 0.937 to 0.971 MHz. The landed network of 0.35 x 1.02 um segments gave -60.8 dBc of HD3 and an f3db 8.4% low at tt on the same decks (doc/failures.rst).
 
 Numerical floor of the model's sweeps
 -------------------------------------
@@ -237,12 +268,12 @@ The third harmonic of the two models differs by -234.0 dBc of the fundamental (m
 Start-up with en high (R4)
 --------------------------
 
-The startup bench in CI ramps vdd and vcm over 1 us with en high. Two slower ramps and a start from every state code of the sequencer are recorded from records/startup.toml at tt (1.8 V, 25 C), which includes signoff/mellow_biquad.toml. The ota is the extracted layout, the sequencer the synthesised netlist of kit cells, and every other block its schematic.
+The startup bench in CI ramps vdd, vcm, the reference mirror's supply (vbench) and the supply of the clk and en drivers (vdrv) together over 1 us with en high. Two slower ramps, a late reference and a start from every state code of the sequencer are recorded from records/startup.toml at tt (1.8 V, 25 C), which includes signoff/mellow_biquad.toml. The ota is the extracted layout and every other block its schematic.
 
 Slower supply ramps
 ~~~~~~~~~~~~~~~~~~~
 
-``records/startup_10us.sp`` and ``records/startup_100us.sp`` are the startup bench with vdd and vcm ramping from 0.1 us over 10 us and 100 us, judged by ``mellow.measure.startup`` as in CI. They were run by ``signoff sim records/startup.toml startup_10us --corner tt -j 1 --out build/records/startup/startup_10us`` (325 s) and by the same command for startup_100us with ``--out build/records/startup_100us`` (2111 s). ``make -f mk/records.mk records-startup`` runs both the same way. The 1 us row is the CI deck, run by ``signoff sim signoff/mellow_biquad.toml startup --corner tt -j 1 --out build/sim/startup_tt`` (170 s).
+``records/startup_10us.sp`` and ``records/startup_100us.sp`` are the startup bench with its supplies and vcm ramping from 0.1 us over 10 us and 100 us, judged by ``mellow.measure.startup`` as in CI. The figures below for those two ramps were made with the synthesised sequencer and with vbench and vdrv at full supply from t = 0, before the decks ramped them, and are rerun with every block extracted. They were run by ``signoff sim records/startup.toml startup_10us --corner tt -j 1 --out build/records/startup/startup_10us`` (325 s) and by the same command for startup_100us with ``--out build/records/startup_100us`` (2111 s). ``make -f mk/records.mk records-startup`` runs both the same way. The 1 us row is the CI deck with every supply ramped, run by ``signoff sim signoff/mellow_biquad.toml startup --corner tt -j 1`` on commit e070fa3.
 
 .. list-table:: Supply ramps with en high at tt (records/startup.toml, extracted ota)
    :header-rows: 1
@@ -253,10 +284,10 @@ Slower supply ramps
      - Settled differential output (mV)
      - cm_error_mv
    * - 1 us
-     - 2.95 us (1.85 us after the ramp)
-     - before ready
-     - 198.42
-     - 0.31
+     - 3.05 us (1.95 us after the ramp)
+     - 2.58 us, before ready
+     - 201.15
+     - 0.75
    * - 10 us
      - 7.05 us, vdd 1.25 V
      - 8.59 us, vdd 1.53 V
@@ -270,8 +301,17 @@ Slower supply ramps
 
 Both slower ramps miss. The macro wakes in both, and 4.5 us after the ramp its differential output carries the 200 mV input and its output common mode lies within 0.3 mV of 0.9 V. But the sequencer counts its 2.45 us from the first clock edges that its flops resolve, while the supply is still low, so ready rises before the ramp ends and before the output is valid: 1.5 us early with the 10 us ramp and 15.6 us early with the 100 us ramp. The startup measure then withholds cm_error_mv, because the differential output moves by 450 mV after ready has risen in the 10 us ramp. In the 100 us ramp it stops earlier, at "ready falls again at 50.1 us", because it reads ready against half the final supply, and ready follows vdd through 0.9 V there with ripple. Nothing in the macro senses the supply, so only en rising after vdd is in range gives the full wake-up timing. No supply detector or other change of the design was tried.
 
+Late reference
+~~~~~~~~~~~~~~
+
+``records/startup_late_ref.sp`` is the startup bench with vbench held at 0 V until 2.05 us and raised to the supply by 2.15 us, so that ibias reaches 99% of its 9.98 uA 1.01 us after the 1 us supply ramp ends. ``make -f mk/records.mk records-startup-late`` runs it at tt through ``signoff sim records/startup.toml startup_late_ref``, which took about 5 minutes on one core on commit e070fa3.
+
+It misses. The reference arrives after the fast charge and the clamps have ended, about half way through SETTLE. The output common mode falls to 8 mV at 2.80 us and swings to 1.80 V at 3.14 us, and ready rises at 3.05 us (1.95 us after the ramp) while the common mode is at 1.71 V. The common mode stays within 10 mV of 0.9 V from 3.60 us, and the differential output within 5 mV of its settled value from 3.92 us (2.82 us after the ramp), so ready is 0.87 us early and the startup measure withholds cm_error_mv (row startup_late_ref_cm). The macro then settles to 201.15 mV differential and 899.25 mV common mode, as with the reference on time. The sequencer counts clock cycles and nothing in the macro senses ibias or the bias lines, so the case is listed in signoff/pending as startup_late_ref.
+
 Start from every state code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below was made with an earlier sequencer whose state codes were OFF 010, BIAS 011, CM 001, SETTLE 000 and RUN 100, with pd, clamp and rst held in set flops. The present sequencer resets every flop to 0 (OFF 000, BIAS 001, CM 011, SETTLE 010, RUN 110, with pd_b, clamp_b and rst_b stored), and records/forced_state.sp names the flops of that earlier routed netlist, so the deck is rewritten for the present netlist when the records are rerun with every block extracted. seq_bench in CI deposits every code of the present register on the RTL.
 
 ``records/forced_state.sp`` holds vdd, vcm and en at their levels from t = 0 and sets the slave latch of every flop of the sequencer by .ic. The operating point then holds the forced state, and the clock's first rising edge comes at 25 ns. In the synthesised netlist Yosys merges clamp and ready with state[1] and state[2], so the state register is the three flops ready, clamp and state_0, and its eight codes are the eight values of those flops. The parameter code gives them in bits 2 to 0 and rst in bit 3, and pd, fc, both synchroniser stages and the count start at 0. Code 4 is therefore a consistent RUN, and code 12 the RUN code with rst high. ``mellow.measure.sequence`` reads pd, fc, clamp, rst and ready before the first edge and 5 ns before every later one, and prints in_order = 1 when every reading after the first edge is a state's outputs, every change goes to the next state, every state entered after the first edge has its full length, and RUN holds at the end. ``PDK_ROOT=/opt/pdk make -f mk/records.mk records-forced REC_JOBS=2`` ran the nine codes in 4 us transients in 658 s on two cores.
 
