@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
-# writes build/layout/ota.mag and build/layout/ota.gds
+# writes build/layout/ota/ota.mag and build/layout/ota.gds
 
 # transistors: total W and L in um, fingers per gencell, gencells
 set sizes {
@@ -100,10 +100,10 @@ set pitch 0.8
 set gap 0.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root build layout]
+set out [file join $root build layout ota]
 file mkdir $out
 cd $out
-foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
+foreach old [glob -nocomplain *.mag ../ota.gds] {file delete $old}
 
 drc off
 units internal
@@ -699,5 +699,5 @@ for {set i 0} {$i < $n} {incr i} {
 select top cell
 save ota
 writeall force
-gds write ota.gds
+gds write ../ota.gds
 quit -noprompt
