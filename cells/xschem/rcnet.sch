@@ -14,10 +14,10 @@ T {four strings of 29 units of 0.69 x 3.52 um: both resistor models of the kit a
 T {as R3; f0 = 1/sqrt(R3 R4 C1 C2) centred at 0.97 MHz} 535 332 0 0 0.12 0.12 {}
 T {as R3; f0 = 1/sqrt(R3 R4 C1 C2) centred at 0.97 MHz} 735 332 0 0 0.12 0.12 {}
 T {integrator capacitors, bottom plate on the ota output} 40 480 0 0 0.3 0.3 {}
-T {10 pF, plates over 30 um keep the edge term under 0.3%} 135 632 0 0 0.12 0.12 {}
-T {10 pF, plates over 30 um keep the edge term under 0.3%} 335 632 0 0 0.12 0.12 {}
-T {10 pF, plates over 30 um keep the edge term under 0.3%} 535 632 0 0 0.12 0.12 {}
-T {10 pF, plates over 30 um keep the edge term under 0.3%} 735 632 0 0 0.12 0.12 {}
+T {10 pF as six 28.72 um units, the gencell stopping at 30 um: at the kit's nominal edge the six units give 70.56 um square within 0.1%, and their longer edge moves C by 0.4% more at the cap corners} 135 632 0 0 0.12 0.12 {}
+T {10 pF as six 28.72 um units, the gencell stopping at 30 um: at the kit's nominal edge the six units give 70.56 um square within 0.1%, and their longer edge moves C by 0.4% more at the cap corners} 335 632 0 0 0.12 0.12 {}
+T {10 pF as six 28.72 um units, the gencell stopping at 30 um: at the kit's nominal edge the six units give 70.56 um square within 0.1%, and their longer edge moves C by 0.4% more at the cap corners} 535 632 0 0 0.12 0.12 {}
+T {10 pF as six 28.72 um units, the gencell stopping at 30 um: at the kit's nominal edge the six units give 70.56 um square within 0.1%, and their longer edge moves C by 0.4% more at the cap corners} 735 632 0 0 0.12 0.12 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=inn}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=sum1p}
@@ -133,15 +133,15 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 820 300 0 0 {name=R4ND[1:29] W=0.69 L=3.52
 C {lab_pin.sym} 820 270 0 0 {name=lR4NDt lab=o1n,n4nd[1:28]}
 C {lab_pin.sym} 820 330 0 0 {name=lR4NDb lab=n4nd[1:28],sum2n}
 C {lab_pin.sym} 800 300 0 0 {name=lR4NDv lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C1P model=cap_mim_m3_1 W=70.56 L=70.56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C1P[1:6] model=cap_mim_m3_1 W=28.72 L=28.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 0 {name=l9a lab=sum1p}
 C {lab_pin.sym} 100 630 0 0 {name=l9b lab=o1p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C1N model=cap_mim_m3_1 W=70.56 L=70.56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C1N[1:6] model=cap_mim_m3_1 W=28.72 L=28.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l10a lab=sum1n}
 C {lab_pin.sym} 300 630 0 0 {name=l10b lab=o1n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C2P model=cap_mim_m3_1 W=70.56 L=70.56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C2P[1:6] model=cap_mim_m3_1 W=28.72 L=28.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 0 {name=l11a lab=sum2p}
 C {lab_pin.sym} 500 630 0 0 {name=l11b lab=o2p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=C2N model=cap_mim_m3_1 W=70.56 L=70.56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=C2N[1:6] model=cap_mim_m3_1 W=28.72 L=28.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 570 0 0 {name=l12a lab=sum2n}
 C {lab_pin.sym} 700 630 0 0 {name=l12b lab=o2n}

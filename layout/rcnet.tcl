@@ -1,0 +1,456 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rcnet.tcl
+# writes build/layout/rcnet/rcnet.mag and build/layout/rcnet.gds
+
+# resistor strings of one unit: units in series, then first and second net of each half
+set unit {w 0.69 l 3.52}
+set strings {
+    R1 27 {P {inp sum1p} N {inn sum1n}}
+    R3 29 {P {o2n sum1p} N {o2p sum1n}}
+    R4 29 {P {o1p sum2p} N {o1n sum2n}}
+}
+
+# array rows from the top, strings from left to right, dummies filling both ends; a flipped
+# row is turned by 180 degrees, so that two rows share the channel of their second ends
+set rows {
+    {R1PA R1NA R1NB R1PB} 0
+    {R1NC R1PC R1PD R1ND} 1
+    {R3PA R3NA R3NB R3PB} 0
+    {R3NC R3PC R3PD R3ND} 1
+    {R4PA R4NA R4NB R4PB} 0
+    {R4NC R4PC R4PD R4ND} 1
+}
+set row_strips 118
+
+# R2: wide strips from left to right and the net at the top of each; each half is joined at the bottom
+set r2 {w 5.73 l 91.45}
+set r2_strips {dummy R2P_1 R2N_1 R2N_2 R2P_2 dummy}
+set r2_tops {R2P_1 o1p R2N_1 o1n R2N_2 sum1n R2P_2 sum1p}
+set r2_joins {R2P_1 R2P_2 R2N_1 R2N_2}
+
+# capacitor unit side in um, and nets of the top and bottom plate
+set capacitors {
+    C1P 28.72 {sum1p o1p}
+    C1N 28.72 {sum1n o1n}
+    C2P 28.72 {sum2p o2p}
+    C2N 28.72 {sum2n o2n}
+}
+# rows from the top; the lower row of each pair is turned by 180 degrees, so the array is
+# point-symmetric about its centre
+set cap_rows {
+    {C1P C1N C2P C2N C1P C1N}
+    {C2P C2N C1P C1N C2P C2N}
+    {C2N C2P C1N C1P C2N C2P}
+    {C1N C1P C2N C2P C1N C1P}
+}
+# magic counts metal4 over the plate as coupling to the bottom plate, so the top contact is
+# the narrowest the gencell draws
+set cap_contact 1
+
+# channel tracks from the top, each pair mirrored about the middle; - leaves a slot empty
+set res_channels {
+    {- inp inn -}
+    {sum1p - - sum1n}
+    {inp o2n o2p inn}
+    {sum1p - - sum1n}
+    {o2n o1p o1n o2p}
+    {sum2p - - sum2n}
+    {- o1p o1n -}
+}
+set r2_channel {sum1p o1n o1p sum1n}
+set cap_channel {sum1p o1n sum2p o2n o2p sum2n o1p sum1n}
+
+# edge spines from the outside in, and pins from the top
+set spines(left) {sum1p o1n o1p sum1n}
+set spines(right) {sum2p o2n o2p sum2n}
+set pins(left) {sum1p sum1n o1p o1n}
+set pins(right) {sum2p sum2n o2p o2n}
+set partner {inp inn sum1p sum1n sum2p sum2n o1p o1n o2p o2n}
+
+# pitches and clearances in um
+set strip_pitch 1.17
+set r2_pitch 6.21
+set res_pitch 1.6
+set cap_pitch 1.6
+set spine_pitch 2.0
+set cap_gap 2.0
+set channel_clear 1.0
+set cap_clear 2.0
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout rcnet]
+file mkdir $out
+cd $out
+foreach old [glob -nocomplain *.mag ../rcnet.gds] {file delete $old}
+
+drc off
+units internal
+snap internal
+load rcnet
+cellname delete (UNNAMED)
+
+# geometry in um on the 5 nm grid
+proc u {v} {return [expr {int(round($v * 200.0))}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+               [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.32
+    square via1 $x $y 0.26
+    square m2 $x $y 0.4
+}
+proc via2 {x y} {
+    square m2 $x $y 0.4
+    square via2 $x $y 0.28
+    square m3 $x $y 0.4
+}
+proc via3 {x y} {
+    square m3 $x $y 0.4
+    square via3 $x $y 0.32
+    square m4 $x $y 0.48
+}
+
+# extent of some layers inside a box, relative to its centre
+proc extent {box layers} {
+    box values {*}$box
+    select area $layers
+    set found [lmap v [select bbox] {expr {$v / 200.0}}]
+    select clear
+    lassign $box x0 y0 x1 y1
+    set xc [expr {($x0 + $x1) / 400.0}]
+    set yc [expr {($y0 + $y1) / 400.0}]
+    lassign $found ex0 ey0 ex1 ey1
+    return [list [expr {$ex0 - $xc}] [expr {$ey0 - $yc}] [expr {$ex1 - $xc}] [expr {$ey1 - $yc}]]
+}
+
+# one gencell made aside and measured, then every instance a copy of it
+set spot 0
+proc make {device args} {
+    set x [u [expr {[incr ::spot] * 300.0}]]
+    box values $x [u -3000] $x [u -3000]
+    set inst proto_$::spot
+    magic::gencell sky130::sky130_fd_pr__$device $inst {*}$args
+    select cell $inst
+    set def [instance list celldef $inst]
+    set box [box values]
+    select clear
+    if {[string match cap* $device]} {
+        set ::contact($def) [extent $box mimcapcontact]
+        set ::strap($def) [extent $box via3]
+    }
+    select cell $inst
+    delete
+    select clear
+    return $def
+}
+
+proc put {def name x y {turn 0}} {
+    box values 0 0 0 0
+    getcell $def
+    identify $name
+    select cell $name
+    if {$turn} {
+        upsidedown
+        sideways
+    }
+    lassign [lmap v [box values] {expr {$v / 200.0}}] x0 y0 x1 y1
+    move to [u [expr {$x - ($x1 - $x0) / 2.0}]] [u [expr {$y - ($y1 - $y0) / 2.0}]]
+    select clear
+}
+
+# a tap on a channel track, drawn once every tap is known
+proc tap {channel net x} {
+    lappend ::taps($channel,$net) $x
+    return $::track($channel,$net)
+}
+
+foreach {res count halves} $strings {
+    foreach {half nets} $halves {set ends($res$half) $nets}
+    set units($res) $count
+    if {![info exists def(string$count)]} {
+        set def(string$count) [make res_high_po_0p69 {*}$unit nx $count guard 0]
+    }
+}
+set def(dummy) [make res_high_po_0p69 {*}$unit nx 1 guard 0]
+set def(r2) [make res_high_po_5p73 {*}$r2 nx 1 guard 0]
+foreach {name side nets} $capacitors {
+    if {![info exists def(cap$side)]} {set def(cap$side) [make cap_mim_m3_1 w $side l $side ccov $cap_contact]}
+    set cap($name) [list $def(cap$side) {*}$nets]
+}
+
+# head pads of the unit strip and of the R2 strip, from the strip centre
+set head_in 1.705
+set head_out 3.81
+set r2_head_in 45.7
+set r2_head_out 47.745
+
+# vertical plan from y = 0 down: channel, row, channel, ... then the pin band and the capacitors
+set y 0.0
+for {set i 0} {$i < [llength $res_channels]} {incr i} {
+    set slots 4
+    set k 0
+    foreach net [lindex $res_channels $i] {
+        set track($i,$net) [expr {$y - $channel_clear - 0.2 - $k * $res_pitch}]
+        incr k
+    }
+    if {$i == 0} {
+        foreach net $r2_channel k {0 1 2 3} {set track(r2,$net) [expr {$y - $channel_clear - 0.2 - $k * $res_pitch}]}
+    }
+    set y [expr {$y - 2 * $channel_clear - 0.4 - ($k - 1) * $res_pitch}]
+    if {$i < [llength $rows] / 2} {
+        set row_centre($i) [expr {$y - $head_out}]
+        set y [expr {$y - 2 * $head_out}]
+    }
+}
+set array_top [expr {$row_centre(0) + $head_out}]
+set r2_centre [expr {$array_top - $r2_head_out}]
+set ring_top 1.0
+set ring_bottom [expr {min($y, $r2_centre - $r2_head_out) - 2.0}]
+
+set cap_width 30.58
+set cap_height 29.12
+set cols [llength [lindex $cap_rows 0]]
+set spines_width [expr {([llength $spines(left)] - 1) * $spine_pitch + 0.6}]
+set cap_left [expr {$spines_width + 2.3}]
+set width [expr {2 * $cap_left + $cols * $cap_width + ($cols - 1) * $cap_gap}]
+
+set pin_top [expr {$ring_bottom - 1.4}]
+set y [expr {$pin_top - 3 * $cap_pitch - 1.6}]
+set channel 0
+for {set r 0} {$r < [llength $cap_rows]} {incr r} {
+    set cap_centre($r) [expr {$y - $cap_height / 2.0}]
+    set y [expr {$y - $cap_height}]
+    if {$r % 2 == 0} {
+        set k 0
+        foreach net $cap_channel {
+            set track(cap$channel,$net) [expr {$y - $cap_clear - 0.2 - $k * $cap_pitch}]
+            incr k
+        }
+        set y [expr {$y - 2 * $cap_clear - 0.4 - ($k - 1) * $cap_pitch}]
+        incr channel
+    } else {
+        set y [expr {$y - $cap_gap}]
+    }
+}
+set bottom [expr {$y + $cap_gap}]
+
+# horizontal plan: spines, ring, R2, fence, rows, ring, spines, centred over the capacitors
+set row_width [expr {$row_strips * $strip_pitch - 0.48}]
+set r2_width [expr {[llength $r2_strips] * $r2_pitch - 0.48}]
+set r2_left [expr {($width - $r2_width - 4.0 - $row_width) / 2.0}]
+set fence [expr {$r2_left + $r2_width + 2.0}]
+set row_left [expr {$fence + 2.0}]
+set row_right [expr {$row_left + $row_width}]
+set ring_left [expr {$r2_left - 2.0}]
+set ring_right [expr {$row_right + 2.0}]
+if {$ring_left < $spines_width + 2.0} {error "the resistor array is wider than the capacitor array"}
+foreach side {left right} {
+    set k 0
+    foreach net $spines($side) {
+        set spine($net) [expr {$side eq "left" ? 0.3 + $k * $spine_pitch : $width - 0.3 - $k * $spine_pitch}]
+        set spine_side($net) $side
+        incr k
+    }
+}
+
+proc strip_x {index} {return [expr {$::row_left + 0.345 + $index * $::strip_pitch}]}
+
+# dummies with every head on one metal1 bar a side, which runs on to a vss tap at x_vss
+proc dummies {prefix first count centre x_vss} {
+    global def head_in head_out
+    for {set k 0} {$k < $count} {incr k} {
+        put $def(dummy) ${prefix}_[expr {$k + 1}] [strip_x [expr {$first + $k}]] $centre
+    }
+    set x0 [expr {[strip_x $first] - 0.295}]
+    set x1 [expr {[strip_x [expr {$first + $count - 1}]] + 0.295}]
+    foreach s {1 -1} {
+        rect m1 [expr {min($x0, $x_vss)}] [expr {$centre + $s * $head_in}] \
+                [expr {max($x1, $x_vss)}] [expr {$centre + $s * ($head_in + 0.6)}]
+        rect m1 $x0 [expr {$centre + $s * $head_in}] $x1 [expr {$centre + $s * $head_out}]
+    }
+}
+
+# resistor rows: each string a series of strips joined on metal1 at the heads in turn,
+# its first end at the top of its first strip and its second at the bottom of its last
+set row 0
+foreach {names flip} $rows {
+    set centre $row_centre($row)
+    set res [string range [lindex $names 0] 0 1]
+    set count $units($res)
+    set pad [expr {($row_strips - 4 * $count) / 2}]
+    set prefix dummy_[string tolower $res]_[expr {$row + 1}]
+    dummies ${prefix}l 0 $pad $centre $fence
+    dummies ${prefix}r [expr {$row_strips - $pad}] $pad $centre $ring_right
+    foreach name $names k {0 1 2 3} {
+        set first [expr {$pad + $k * $count}]
+        set last [expr {$first + $count - 1}]
+        put $def(string$count) [string tolower $name]_1 [expr {([strip_x $first] + [strip_x $last]) / 2.0}] $centre
+        for {set j $first} {$j < $last} {incr j} {
+            set s [expr {($j - $first) % 2 ? 1 : -1}]
+            rect m1 [expr {[strip_x $j] - 0.295}] [expr {$centre + $s * $head_in}] \
+                    [expr {[strip_x [expr {$j + 1}]] + 0.295}] [expr {$centre + $s * ($head_in + 1.0)}]
+        }
+        set nets $ends([string range $name 0 2])
+        if {$flip} {set nets [lreverse $nets]}
+        foreach j [list $first $last] net $nets channel [list $row [expr {$row + 1}]] s {1 -1} {
+            set x [strip_x $j]
+            set y [tap $channel $net $x]
+            rect m1 [expr {$x - 0.15}] [expr {$centre + $s * ($head_in + 1.0)}] [expr {$x + 0.15}] $y
+            via1 $x $y
+        }
+    }
+    incr row
+}
+
+# R2 in ABBA order between dummies; both ends of each half at the top, the bottoms joined on
+# metal2 at two heights so that the outer pair passes over the inner one
+set k 0
+foreach name $r2_strips {
+    set x [expr {$r2_left + 2.865 + $k * $r2_pitch}]
+    if {$name eq "dummy"} {
+        set name dummy_r2_[expr {$k ? 2 : 1}]
+        lappend r2_dummies $x
+    }
+    set r2x($name) $x
+    put $def(r2) [string tolower $name] $x $r2_centre
+    incr k
+}
+foreach {name net} $r2_tops {
+    set x $r2x($name)
+    set y [tap r2 $net $x]
+    rect m1 [expr {$x - 0.15}] [expr {$r2_centre + $r2_head_in}] [expr {$x + 0.15}] $y
+    via1 $x $y
+}
+foreach {a b} $r2_joins dy {0.5 1.5} {
+    set y [expr {$r2_centre - $r2_head_out + $dy}]
+    rect m2 [expr {$r2x($a) - 0.2}] [expr {$y - 0.2}] [expr {$r2x($b) + 0.2}] [expr {$y + 0.2}]
+    via1 $r2x($a) $y
+    via1 $r2x($b) $y
+}
+foreach x $r2_dummies x_vss [list $ring_left $fence] {
+    foreach s {1 -1} {
+        rect m1 [expr {min($x - 2.865, $x_vss)}] [expr {$r2_centre + $s * $r2_head_in}] \
+                [expr {max($x + 2.865, $x_vss)}] [expr {$r2_centre + $s * $r2_head_out}]
+    }
+}
+
+# substrate ring and the fence between R2 and the rows, with metal1 down each side
+box values [u $ring_left] [u $ring_bottom] [u $ring_right] [u $ring_top]
+sky130::subconn_guard_draw
+box values [u [expr {$fence - 0.085}]] [u $ring_bottom] [u [expr {$fence + 0.085}]] [u $ring_top]
+sky130::subconn_draw
+foreach x [list $ring_left $fence $ring_right] {
+    box values [u [expr {$x - 0.085}]] [u [expr {$ring_bottom + 0.5}]] [u [expr {$x + 0.085}]] [u [expr {$ring_top - 0.5}]]
+    sky130::mcon_draw
+    rect m1 [expr {$x - 0.2}] [expr {$ring_bottom + 0.4}] [expr {$x + 0.2}] [expr {$ring_top - 0.4}]
+}
+
+# capacitor units; each unit's top contact and bottom plate strap drop into the channel
+# between its row and the other row of its pair
+for {set r 0} {$r < [llength $cap_rows]} {incr r} {
+    set turn [expr {$r % 2}]
+    set s [expr {$turn ? 1 : -1}]
+    set channel cap[expr {$r / 2}]
+    set c 0
+    foreach name [lindex $cap_rows $r] {
+        lassign $cap($name) cell top_net bottom_net
+        set xc [expr {$cap_left + $cap_width / 2.0 + $c * ($cap_width + $cap_gap)}]
+        set yc $cap_centre($r)
+        put $cell [string tolower $name]_[incr used($name)] $xc $yc $turn
+        foreach feature [list $contact($cell) $strap($cell)] net [list $top_net $bottom_net] {
+            lassign $feature x0 y0 x1 y1
+            set x [expr {$xc - $s * ($x0 + $x1) / 2.0}]
+            set from [expr {$turn ? $yc - $y0 - 0.3 : $yc + $y0 + 0.3}]
+            set y [tap $channel $net $x]
+            rect m4 [expr {$x - 0.24}] $from [expr {$x + 0.24}] [expr {$y - $s * 0.6}]
+            via3 $x [expr {$y - $s * 0.6}]
+            rect m3 [expr {$x - 0.2}] [expr {$y - $s * 0.6}] [expr {$x + 0.2}] $y
+            via2 $x $y
+        }
+        incr c
+    }
+}
+
+# inputs rise from their tracks to the top edge on metal3, mirrored about the rows' centre
+set middle [expr {($row_left + $row_right) / 2.0}]
+set top [expr {$ring_top + 1.0}]
+foreach net {inp inn} s {-1 1} {
+    set x [expr {$middle + $s * 3.0}]
+    set y [tap 2 $net $x]
+    tap 0 $net $x
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] $top
+    foreach channel {0 2} {via2 $x $track($channel,$net)}
+    box values [u [expr {$x - 0.3}]] [u [expr {$top - 0.4}]] [u [expr {$x + 0.3}]] [u $top]
+    label $net n m3
+}
+
+# tracks: a pair's two nets span the same length, out to the farther of their spines
+proc partner {net} {
+    set k [lsearch $::partner $net]
+    return [lindex $::partner [expr {$k % 2 ? $k - 1 : $k + 1}]]
+}
+foreach key [array names taps] {
+    set xs $taps($key)
+    set net [lindex [split $key ,] 1]
+    if {[info exists spine($net)]} {lappend xs $spine($net)}
+    set span($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+foreach key [array names taps] {
+    lassign [split $key ,] channel net
+    lassign $span($key) lo hi
+    set other $channel,[partner $net]
+    if {[info exists span($other)]} {
+        set lo [expr {min($lo, [lindex $span($other) 0])}]
+        set hi [expr {max($hi, [lindex $span($other) 1])}]
+    }
+    set y $track($key)
+    rect m2 [expr {$lo - 0.3}] [expr {$y - 0.2}] [expr {$hi + 0.3}] [expr {$y + 0.2}]
+    if {[info exists spine($net)]} {
+        via2 $spine($net) $y
+        lappend reach($net) $y
+    }
+}
+
+# pins on the side edges, on metal2 from the spine out; spines of a pair span the same height
+foreach side {left right} {
+    set k 0
+    foreach net $pins($side) {
+        set y [expr {$pin_top - $k * $cap_pitch}]
+        set edge [expr {$side eq "left" ? 0.0 : $width}]
+        rect m2 $edge [expr {$y - 0.2}] $spine($net) [expr {$y + 0.2}]
+        via2 $spine($net) $y
+        lappend reach($net) $y
+        set x [expr {$side eq "left" ? 0.0 : $width - 0.4}]
+        box values [u $x] [u [expr {$y - 0.2}]] [u [expr {$x + 0.4}]] [u [expr {$y + 0.2}]]
+        label $net [expr {$side eq "left" ? "w" : "e"}] m2
+        incr k
+    }
+}
+foreach net [array names spine] {
+    set ys [concat $reach($net) $reach([partner $net])]
+    set x $spine($net)
+    rect m3 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+
+# vss leaves the ring on metal1 at both side edges
+set y [expr {($ring_top + $ring_bottom) / 2.0}]
+foreach from [list $ring_left $ring_right] edge [list 0.0 $width] dir {w e} {
+    rect m1 $edge [expr {$y - 0.5}] $from [expr {$y + 0.5}]
+    set x [expr {$dir eq "w" ? 0.0 : $width - 0.4}]
+    box values [u $x] [u [expr {$y - 0.5}]] [u [expr {$x + 0.4}]] [u [expr {$y + 0.5}]]
+    label vss $dir m1
+}
+
+select top cell
+save rcnet
+writeall force
+gds write ../rcnet.gds
+quit -noprompt
