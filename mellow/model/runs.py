@@ -32,9 +32,9 @@ def environment():
     return header, netlist, folder
 
 
-def deck_text(name, header, netlist, params=None):
+def deck_text(name, header, netlist, params=None, decks=DECKS):
     """The deck with its title first, then the corner, the cells and any parameters."""
-    lines = (DECKS / f"{name}.sp").read_text(encoding="ascii").splitlines()
+    lines = (Path(decks) / f"{name}.sp").read_text(encoding="ascii").splitlines()
     title, body = lines[0], lines[1:]
     head = [title, f".include {header}", f".include {netlist}"]
     for key, value in (params or {}).items():
@@ -44,14 +44,14 @@ def deck_text(name, header, netlist, params=None):
     return "\n".join(head + body) + "\n"
 
 
-def simulate(name, folder, header, netlist, params=None, options=None):
+def simulate(name, folder, header, netlist, params=None, options=None, decks=DECKS):
     """Run one deck in its own folder and return that folder; any failure raises."""
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
     for stale in run.glob("*.txt"):
         stale.unlink()
     (run / ".spiceinit").write_text(SPICEINIT, encoding="ascii")
-    text = deck_text(name, header, netlist, params)
+    text = deck_text(name, header, netlist, params, decks)
     if options:
         text = text.replace("\n.control\n", f"\n.options {options}\n.control\n", 1)
     (run / f"{name}.sp").write_text(text, encoding="ascii")
