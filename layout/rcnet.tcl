@@ -46,22 +46,24 @@ set cap_rows {
 # the narrowest the gencell draws
 set cap_contact 1
 
-# channel tracks from the top, each pair mirrored about the middle; - leaves a slot empty
+# channel tracks from the top; - leaves a slot empty. Where the stubs of a channel come from one
+# side, each pair's two tracks lie next to each other, so that the stubs of both halves cross the
+# same other nets
 set res_channels {
-    {- inp inn -}
+    {- inn inp -}
     {sum1p - - sum1n}
-    {inp o2n o2p inn}
+    {- inn inp - - - - - - - o2n o2p}
     {sum1p - - sum1n}
-    {o2n o1p o1n o2p}
+    {o2n o2p - - o1p o1n}
     {sum2p - - sum2n}
     {- o1p o1n -}
 }
-set r2_channel {sum1p o1n o1p sum1n}
+set r2_channel {sum1p sum1n o1p o1n}
 set cap_channel {sum1p o1n sum2p o2n o2p sum2n o1p sum1n}
 
 # edge spines from the outside in, and pins from the top
-set spines(left) {sum1p o1n o1p sum1n}
-set spines(right) {sum2p o2n o2p sum2n}
+set spines(left) {o1p sum1p sum1n o1n}
+set spines(right) {o2p sum2p sum2n o2n}
 set pins(left) {sum1p sum1n o1p o1n}
 set pins(right) {sum2p sum2n o2p o2n}
 set partner {inp inn sum1p sum1n sum2p sum2n o1p o1n o2p o2n}
@@ -195,7 +197,6 @@ set r2_head_out 47.745
 # vertical plan from y = 0 down: channel, row, channel, ... then the pin band and the capacitors
 set y 0.0
 for {set i 0} {$i < [llength $res_channels]} {incr i} {
-    set slots 4
     set k 0
     foreach net [lindex $res_channels $i] {
         set track($i,$net) [expr {$y - $channel_clear - 0.2 - $k * $res_pitch}]
@@ -256,7 +257,6 @@ foreach side {left right} {
     set k 0
     foreach net $spines($side) {
         set spine($net) [expr {$side eq "left" ? 0.3 + $k * $spine_pitch : $width - 0.3 - $k * $spine_pitch}]
-        set spine_side($net) $side
         incr k
     }
 }
