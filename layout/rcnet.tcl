@@ -1,16 +1,18 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rcnet.tcl
 # writes build/layout/rcnet/rcnet.mag and build/layout/rcnet.gds
 
-# resistor strings of one unit: units in series, then first and second net of each half
+# resistor strings of one unit: units in series, the side of each string that takes the
+# summing node, then first and second net of each half
 set unit {w 0.69 l 3.52}
 set strings {
-    R1 27 {P {inp sum1p} N {inn sum1n}}
-    R3 29 {P {o2n sum1p} N {o2p sum1n}}
-    R4 29 {P {o1p sum2p} N {o1n sum2n}}
+    R1 27 left {P {inp sum1p} N {inn sum1n}}
+    R3 29 left {P {o2n sum1p} N {o2p sum1n}}
+    R4 29 right {P {o1p sum2p} N {o1n sum2n}}
 }
 
 # array rows from the top, strings from left to right, dummies filling both ends; a flipped
-# row is turned by 180 degrees, so that two rows share the channel of their second ends
+# row has its ends the other way up, so that two rows share the channel of their summing node
+# ends, and sits one strip to the right, so that no stubs of that channel line up
 set rows {
     {R1PA R1NA R1NB R1PB} 0
     {R1NC R1PC R1PD R1ND} 1
@@ -19,7 +21,7 @@ set rows {
     {R4PA R4NA R4NB R4PB} 0
     {R4NC R4PC R4PD R4ND} 1
 }
-set row_strips 118
+set row_strips 119
 
 # R2: wide strips from left to right and the net at the top of each; each half is joined at the bottom
 set r2 {w 5.73 l 91.45}
@@ -34,36 +36,45 @@ set capacitors {
     C2P 28.72 {sum2p o2p}
     C2N 28.72 {sum2n o2n}
 }
-# rows from the top; the lower row of each pair is turned by 180 degrees, so the array is
-# point-symmetric about its centre
+# rows from the top, each the mirror of its partner about the array centre; C1 fills the middle
+# rows, so its summing nodes need the middle channel alone
 set cap_rows {
-    {C1P C1N C2P C2N C1P C1N}
-    {C2P C2N C1P C1N C2P C2N}
-    {C2N C2P C1N C1P C2N C2P}
-    {C1N C1P C2N C2P C1N C1P}
+    {C2P C2N C2P C2N C2P C2N}
+    {C1P C1N C1P C1N C1P C1N}
+    {C1N C1P C1N C1P C1N C1P}
+    {C2N C2P C2N C2P C2N C2P}
 }
+# rows and channels from the top; a row under its channel is turned by 180 degrees
+set cap_plan {channel A row 0 gap - row 1 channel M row 2 gap - row 3 channel B}
 # magic counts metal4 over the plate as coupling to the bottom plate, so the top contact is
-# the narrowest the gencell draws
+# the narrowest the gencell draws and is cut back to a short piece at the end of the strap
 set cap_contact 1
+set contact_length 2.0
 
 # channel tracks from the top; - leaves a slot empty. Where the stubs of a channel come from one
 # side, each pair's two tracks lie next to each other, so that the stubs of both halves cross the
-# same other nets
+# same other nets. Two pairs side by side couple one half of each more than the other, so the
+# inputs keep 8 um, magic's coupling halo, from o2
 set res_channels {
     {- inn inp -}
-    {sum1p - - sum1n}
-    {- inn inp - - - - - - - o2n o2p}
-    {sum1p - - sum1n}
+    {sum1p - sum1n}
+    {inn inp - - - - - o2n o2p}
+    {sum1n - sum1p}
     {o2n o2p - - o1p o1n}
-    {sum2p - - sum2n}
-    {- o1p o1n -}
+    {sum2p - sum2n}
+    {o1p o1n}
 }
-set r2_channel {sum1p sum1n o1p o1n}
-set cap_channel {sum1p o1n sum2p o2n o2p sum2n o1p sum1n}
+set r2_channel {o1p sum1p sum1n o1n}
+set cap_channels {
+    A {sum2p o2p o2n sum2n}
+    M {sum1p o1p o1n sum1n}
+    B {sum2p o2p o2n sum2n}
+}
 
-# edge spines from the outside in, and pins from the top
-set spines(left) {o1p sum1p sum1n o1n}
-set spines(right) {o2p sum2p sum2n o2n}
+# edge spines from the outside in, - for a vss shield, and pins from the top; the shields and the
+# outputs keep the two summing nodes of a side apart
+set spines(left) {- sum1p o1p o1n sum1n -}
+set spines(right) {- sum2p o2p o2n sum2n -}
 set pins(left) {sum1p sum1n o1p o1n}
 set pins(right) {sum2p sum2n o2p o2n}
 set partner {inp inn sum1p sum1n sum2p sum2n o1p o1n o2p o2n}
@@ -74,9 +85,9 @@ set r2_pitch 6.21
 set res_pitch 1.6
 set cap_pitch 1.6
 set spine_pitch 2.0
-set cap_gap 2.0
+set cap_gap 1.2
 set channel_clear 1.0
-set cap_clear 2.0
+set cap_clear 1.2
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout rcnet]
@@ -133,6 +144,21 @@ proc extent {box layers} {
     return [list [expr {$ex0 - $xc}] [expr {$ey0 - $yc}] [expr {$ex1 - $xc}] [expr {$ey1 - $yc}]]
 }
 
+# the contact shortened inside the generated unit; erasing it takes the plate under it
+# too, so the plate is painted back
+proc trim_contact {def} {
+    load $def
+    box values -100000 -100000 100000 100000
+    select area mimcapcontact
+    lassign [select bbox] x0 y0 x1 y1
+    select clear
+    box values [expr {$x0 - 20}] [expr {$y0 + [u $::contact_length]}] [expr {$x1 + 20}] [expr {$y1 + 20}]
+    erase mimcc
+    erase m4
+    paint mimcap
+    load rcnet
+}
+
 # one gencell made aside and measured, then every instance a copy of it
 set spot 0
 proc make {device args} {
@@ -145,6 +171,7 @@ proc make {device args} {
     set box [box values]
     select clear
     if {[string match cap* $device]} {
+        trim_contact $def
         set ::contact($def) [extent $box mimcapcontact]
         set ::strap($def) [extent $box via3]
     }
@@ -174,9 +201,10 @@ proc tap {channel net x} {
     return $::track($channel,$net)
 }
 
-foreach {res count halves} $strings {
+foreach {res count side halves} $strings {
     foreach {half nets} $halves {set ends($res$half) $nets}
     set units($res) $count
+    set sum_side($res) $side
     if {![info exists def(string$count)]} {
         set def(string$count) [make res_high_po_0p69 {*}$unit nx $count guard 0]
     }
@@ -224,24 +252,31 @@ set cap_left [expr {$spines_width + 2.3}]
 set width [expr {2 * $cap_left + $cols * $cap_width + ($cols - 1) * $cap_gap}]
 
 set pin_top [expr {$ring_bottom - 1.4}]
-set y [expr {$pin_top - 3 * $cap_pitch - 1.6}]
-set channel 0
-for {set r 0} {$r < [llength $cap_rows]} {incr r} {
-    set cap_centre($r) [expr {$y - $cap_height / 2.0}]
-    set y [expr {$y - $cap_height}]
-    if {$r % 2 == 0} {
-        set k 0
-        foreach net $cap_channel {
-            set track(cap$channel,$net) [expr {$y - $cap_clear - 0.2 - $k * $cap_pitch}]
-            incr k
+set y [expr {$pin_top - 4 * $cap_pitch + $cap_clear + 0.2}]
+foreach {kind name} $cap_plan {
+    switch $kind {
+        channel {
+            set k 0
+            foreach net [dict get $cap_channels $name] {
+                set track(cap$name,$net) [expr {$y - $cap_clear - 0.2 - $k * $cap_pitch}]
+                incr k
+            }
+            set y [expr {$y - 2 * $cap_clear - 0.4 - ($k - 1) * $cap_pitch}]
         }
-        set y [expr {$y - 2 * $cap_clear - 0.4 - ($k - 1) * $cap_pitch}]
-        incr channel
-    } else {
-        set y [expr {$y - $cap_gap}]
+        gap {set y [expr {$y - $cap_gap}]}
+        row {
+            set cap_centre($name) [expr {$y - $cap_height / 2.0}]
+            set y [expr {$y - $cap_height}]
+        }
     }
 }
-set bottom [expr {$y + $cap_gap}]
+for {set i 0} {$i < [llength $cap_plan]} {incr i 2} {
+    if {[lindex $cap_plan $i] ne "row"} continue
+    set turn [expr {[lindex $cap_plan [expr {$i - 2}]] eq "channel"}]
+    set name [lindex $cap_plan [expr {$i + 1}]]
+    set cap_turn($name) $turn
+    set cap_channel_of($name) cap[lindex $cap_plan [expr {$turn ? $i - 1 : $i + 3}]]
+}
 
 # horizontal plan: spines, ring, R2, fence, rows, ring, spines, centred over the capacitors
 set row_width [expr {$row_strips * $strip_pitch - 0.48}]
@@ -256,7 +291,8 @@ if {$ring_left < $spines_width + 2.0} {error "the resistor array is wider than t
 foreach side {left right} {
     set k 0
     foreach net $spines($side) {
-        set spine($net) [expr {$side eq "left" ? 0.3 + $k * $spine_pitch : $width - 0.3 - $k * $spine_pitch}]
+        set x [expr {$side eq "left" ? 0.3 + $k * $spine_pitch : $width - 0.3 - $k * $spine_pitch}]
+        if {$net eq "-"} {lappend shields($side) $x} else {set spine($net) $x}
         incr k
     }
 }
@@ -278,29 +314,33 @@ proc dummies {prefix first count centre x_vss} {
     }
 }
 
-# resistor rows: each string a series of strips joined on metal1 at the heads in turn,
-# its first end at the top of its first strip and its second at the bottom of its last
+# resistor rows: each string a series of strips joined on metal1 at the heads in turn, with its
+# summing node end on the side the table gives
 set row 0
 foreach {names flip} $rows {
     set centre $row_centre($row)
     set res [string range [lindex $names 0] 0 1]
     set count $units($res)
-    set pad [expr {($row_strips - 4 * $count) / 2}]
+    set pad [expr {($row_strips - 4 * $count) / 2 + $flip}]
+    set rest [expr {$row_strips - 4 * $count - $pad}]
     set prefix dummy_[string tolower $res]_[expr {$row + 1}]
     dummies ${prefix}l 0 $pad $centre $fence
-    dummies ${prefix}r [expr {$row_strips - $pad}] $pad $centre $ring_right
+    dummies ${prefix}r [expr {$row_strips - $rest}] $rest $centre $ring_right
     foreach name $names k {0 1 2 3} {
         set first [expr {$pad + $k * $count}]
         set last [expr {$first + $count - 1}]
         put $def(string$count) [string tolower $name]_1 [expr {([strip_x $first] + [strip_x $last]) / 2.0}] $centre
+        set nets $ends([string range $name 0 2])
+        if {$flip} {set nets [lreverse $nets]}
+        set swap [expr {$flip != ($sum_side($res) eq "left")}]
         for {set j $first} {$j < $last} {incr j} {
-            set s [expr {($j - $first) % 2 ? 1 : -1}]
+            set s [expr {(($j - $first) % 2 ? 1 : -1) * ($swap ? -1 : 1)}]
             rect m1 [expr {[strip_x $j] - 0.295}] [expr {$centre + $s * $head_in}] \
                     [expr {[strip_x [expr {$j + 1}]] + 0.295}] [expr {$centre + $s * ($head_in + 1.0)}]
         }
-        set nets $ends([string range $name 0 2])
-        if {$flip} {set nets [lreverse $nets]}
-        foreach j [list $first $last] net $nets channel [list $row [expr {$row + 1}]] s {1 -1} {
+        set top_end [expr {$swap ? $last : $first}]
+        set bottom_end [expr {$swap ? $first : $last}]
+        foreach j [list $top_end $bottom_end] net $nets channel [list $row [expr {$row + 1}]] s {1 -1} {
             set x [strip_x $j]
             set y [tap $channel $net $x]
             rect m1 [expr {$x - 0.15}] [expr {$centre + $s * ($head_in + 1.0)}] [expr {$x + 0.15}] $y
@@ -353,12 +393,11 @@ foreach x [list $ring_left $fence $ring_right] {
     rect m1 [expr {$x - 0.2}] [expr {$ring_bottom + 0.4}] [expr {$x + 0.2}] [expr {$ring_top - 0.4}]
 }
 
-# capacitor units; each unit's top contact and bottom plate strap drop into the channel
-# between its row and the other row of its pair
+# capacitor units; each unit's top contact and bottom plate strap drop into the channel of its row
 for {set r 0} {$r < [llength $cap_rows]} {incr r} {
-    set turn [expr {$r % 2}]
+    set turn $cap_turn($r)
     set s [expr {$turn ? 1 : -1}]
-    set channel cap[expr {$r / 2}]
+    set channel $cap_channel_of($r)
     set c 0
     foreach name [lindex $cap_rows $r] {
         lassign $cap($name) cell top_net bottom_net
@@ -370,10 +409,11 @@ for {set r 0} {$r < [llength $cap_rows]} {incr r} {
             set x [expr {$xc - $s * ($x0 + $x1) / 2.0}]
             set from [expr {$turn ? $yc - $y0 - 0.3 : $yc + $y0 + 0.3}]
             set y [tap $channel $net $x]
-            rect m4 [expr {$x - 0.24}] $from [expr {$x + 0.24}] [expr {$y - $s * 0.6}]
-            via3 $x [expr {$y - $s * 0.6}]
-            rect m3 [expr {$x - 0.2}] [expr {$y - $s * 0.6}] [expr {$x + 0.2}] $y
+            rect m4 [expr {$x - 0.24}] $from [expr {$x + 0.24}] $y
+            via3 $x $y
             via2 $x $y
+            # the stacked vias' metal3 widened to its minimum area
+            rect m3 [expr {$x - 0.31}] [expr {$y - 0.2}] [expr {$x + 0.31}] [expr {$y + 0.2}]
         }
         incr c
     }
@@ -434,19 +474,34 @@ foreach side {left right} {
         incr k
     }
 }
-foreach net [array names spine] {
-    set ys [concat $reach($net) $reach([partner $net])]
-    set x $spine($net)
-    rect m3 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+foreach side {left right} {
+    set extent {}
+    foreach net $spines($side) {
+        if {$net eq "-"} continue
+        set ys [concat $reach($net) $reach([partner $net])]
+        set x $spine($net)
+        set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        rect m3 [expr {$x - 0.3}] $lo [expr {$x + 0.3}] $hi
+        lappend extent $lo $hi
+    }
+    set shield_span($side) [list [tcl::mathfunc::min {*}$extent] [tcl::mathfunc::max {*}$extent]]
 }
 
-# vss leaves the ring on metal1 at both side edges
-set y [expr {($ring_top + $ring_bottom) / 2.0}]
-foreach from [list $ring_left $ring_right] edge [list 0.0 $width] dir {w e} {
+# vss leaves the ring on metal1 at both side edges, across a row so that it meets no track,
+# and takes the shields on the way
+set y $row_centre(2)
+foreach side {left right} from [list $ring_left $ring_right] edge [list 0.0 $width] dir {w e} {
     rect m1 $edge [expr {$y - 0.5}] $from [expr {$y + 0.5}]
     set x [expr {$dir eq "w" ? 0.0 : $width - 0.4}]
     box values [u $x] [u [expr {$y - 0.5}]] [u [expr {$x + 0.4}]] [u [expr {$y + 0.5}]]
     label vss $dir m1
+    lassign $shield_span($side) lo hi
+    foreach x $shields($side) {
+        rect m3 [expr {$x - 0.3}] $lo [expr {$x + 0.3}] $hi
+        via1 $x $y
+        via2 $x $y
+    }
 }
 
 select top cell
