@@ -242,7 +242,7 @@ for {set i 0} {$i < [llength $res_channels]} {incr i} {
 set array_top [expr {$row_centre(0) + $head_out}]
 set r2_centre [expr {$array_top - $r2_head_out}]
 set ring_top 1.0
-set ring_bottom [expr {min($y, $r2_centre - $r2_head_out) - 2.0}]
+set ring_bottom [expr {min($y, $r2_centre - $r2_head_out) - 1.2}]
 
 set cap_width 30.58
 set cap_height 29.12
@@ -252,7 +252,7 @@ set cap_left [expr {$spines_width + 2.3}]
 set width [expr {2 * $cap_left + $cols * $cap_width + ($cols - 1) * $cap_gap}]
 
 set pin_top [expr {$ring_bottom - 1.4}]
-set y [expr {$pin_top - 4 * $cap_pitch + $cap_clear + 0.2}]
+set y [expr {$pin_top + $cap_clear + 0.2}]
 foreach {kind name} $cap_plan {
     switch $kind {
         channel {
@@ -459,11 +459,12 @@ foreach key [array names taps] {
     }
 }
 
-# pins on the side edges, on metal2 from the spine out; spines of a pair span the same height
+# pins on the side edges, on metal2 from the spine out, level with the tracks of channel A; on
+# the right they are those tracks run on to the edge. Spines of a pair span the same height
 foreach side {left right} {
     set k 0
     foreach net $pins($side) {
-        set y [expr {$pin_top - $k * $cap_pitch}]
+        set y [expr {$side eq "left" ? $pin_top - $k * $cap_pitch : $track(capA,$net)}]
         set edge [expr {$side eq "left" ? 0.0 : $width}]
         rect m2 $edge [expr {$y - 0.2}] $spine($net) [expr {$y + 0.2}]
         via2 $spine($net) $y
