@@ -76,7 +76,7 @@ set cap_channels {
 set spines(left) {- sum1p o1p o1n sum1n -}
 set spines(right) {- sum2p o2p o2n sum2n -}
 set pins(left) {sum1p sum1n o1p o1n}
-set pins(right) {sum2p sum2n o2p o2n}
+set pins(right) {sum2p o2p o2n sum2n}
 set partner {inp inn sum1p sum1n sum2p sum2n o1p o1n o2p o2n}
 
 # pitches and clearances in um
