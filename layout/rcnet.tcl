@@ -54,7 +54,8 @@ set contact_length 2.0
 # channel tracks from the top; - leaves a slot empty. Where the stubs of a channel come from one
 # side, each pair's two tracks lie next to each other, so that the stubs of both halves cross the
 # same other nets. Two pairs side by side couple one half of each more than the other, so the
-# inputs keep 8 um, magic's coupling halo, from o2
+# inputs keep 8 um, magic's coupling halo, from o2. The sum1 halves swap slots between their two
+# channels, so that each lies next to a row once
 set res_channels {
     {- inn inp -}
     {sum1p - sum1n}
