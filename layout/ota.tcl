@@ -1,7 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
 # writes build/layout/ota/ota.mag and build/layout/ota.gds
 
-# transistors: total W and L in um, fingers per gencell, gencells
+# transistors: total W and L in um, fingers per unit, units
 set sizes {
     M1A  nfet_01v8_lvt 166.4 0.8  8 2
     M1B  nfet_01v8_lvt 166.4 0.8  8 2
@@ -9,24 +9,24 @@ set sizes {
     M2B  pfet_01v8     214.8 3    6 2
     M7A  pfet_01v8     291.2 2    8 2
     M7B  pfet_01v8     291.2 2    8 2
-    M3A  pfet_01v8_lvt 20    0.5  2 1
-    M3B  pfet_01v8_lvt 20    0.5  2 1
+    M3A  pfet_01v8_lvt 20    0.5  1 2
+    M3B  pfet_01v8_lvt 20    0.5  1 2
     MDA1 nfet_01v8_lvt 4     0.15 1 1
     MDA2 nfet_01v8_lvt 4     0.15 1 1
     MDB1 nfet_01v8_lvt 4     0.15 1 1
     MDB2 nfet_01v8_lvt 4     0.15 1 1
-    M4A  nfet_01v8     10    0.5  2 1
-    M4B  nfet_01v8     10    0.5  2 1
+    M4A  nfet_01v8     10    0.5  1 2
+    M4B  nfet_01v8     10    0.5  1 2
     M5A  nfet_01v8     20    2    1 2
     M5B  nfet_01v8     20    2    1 2
-    M6A  nfet_01v8     22.8  0.3  4 1
-    M6B  nfet_01v8     22.8  0.3  4 1
+    M6A  nfet_01v8     22.8  0.3  2 2
+    M6B  nfet_01v8     22.8  0.3  2 2
     M8A  nfet_01v8     1     0.15 1 1
     M8B  nfet_01v8     1     0.15 1 1
     M0   nfet_01v8     47.6  2    2 2
     M9   nfet_01v8     1     0.15 1 1
-    CM1  nfet_01v8_lvt 96    1.5  3 2
-    CM2  nfet_01v8_lvt 96    1.5  3 2
+    CM1  nfet_01v8_lvt 96    1.5  4 2
+    CM2  nfet_01v8_lvt 96    1.5  4 2
     CM3  nfet_01v8     126.4 2    4 2
     CM4  pfet_01v8_lvt 32    1.5  1 2
     CM5  pfet_01v8_lvt 32    1.5  1 2
@@ -36,20 +36,31 @@ set sizes {
     CM9  nfet_01v8_lvt 8     0.15 1 2
 }
 
-# passives: resistor W, L and series segments; capacitor unit W, L and array
+# dummies: one finger of the unit that they flank, every terminal on the well's supply
+set dummies {D1 M1A D2 M2A D7 M7A D3 M3A D4 M4A D5 M5A D6 M6A DC CM1 DK CM4}
+
+# passive units: resistor W, L and series segments; capacitor W and L
 set passives {
-    RZA res_high_po_1p41 1.41 3.1 1
-    RZB res_high_po_1p41 1.41 3.1 1
-    RS1 res_high_po_0p35 0.35 400 20
-    RS2 res_high_po_0p35 0.35 400 20
-    CCA cap_mim_m3_1     18   18   {2 2}
-    CCB cap_mim_m3_1     18   18   {2 2}
-    CS1 cap_mim_m3_1     12   12   {1 1}
-    CS2 cap_mim_m3_1     12   12   {1 1}
-    CS3 cap_mim_m3_1     24   24   {1 1}
+    RZA_1 res_high_po_1p41 1.41 3.1 1
+    RZB_1 res_high_po_1p41 1.41 3.1 1
+    RS1_1 res_high_po_0p35 0.35 200 10
+    RS1_2 res_high_po_0p35 0.35 200 10
+    RS2_1 res_high_po_0p35 0.35 200 10
+    RS2_2 res_high_po_0p35 0.35 200 10
+    CCA_1 cap_mim_m3_1     18   18   {1 1}
+    CCA_2 cap_mim_m3_1     18   18   {1 1}
+    CCA_3 cap_mim_m3_1     18   18   {1 1}
+    CCA_4 cap_mim_m3_1     18   18   {1 1}
+    CCB_1 cap_mim_m3_1     18   18   {1 1}
+    CCB_2 cap_mim_m3_1     18   18   {1 1}
+    CCB_3 cap_mim_m3_1     18   18   {1 1}
+    CCB_4 cap_mim_m3_1     18   18   {1 1}
+    CS1_1 cap_mim_m3_1     12   12   {1 1}
+    CS2_1 cap_mim_m3_1     12   12   {1 1}
+    CS3_1 cap_mim_m3_1     24   24   {1 1}
 }
 
-# transistor drain, gate and source; resistor top and bottom; capacitor top and bottom plate
+# transistor drain, gate and source; resistor ends; capacitor top and bottom plate
 set nets {
     M1A {fp inp tail}   M1B {fn inn tail}
     M2A {fp vbp vdd}    M2B {fn vbp vdd}
@@ -67,31 +78,36 @@ set nets {
     CM4 {xa xa vdd}     CM5 {xb xb vdd}
     CM6 {cmo xb vdd}    CM7 {nd cmo vss}
     CM8 {cmo vcn nd}    CM9 {vs clamp vcm}
-    DI  {vss vss vss}   DC  {vss vss vss}
-    RZA {gp zp}         RZB {gn zn}
-    RS1 {outp vs}       RS2 {outn vs}
-    CCA {zp outp}       CCB {zn outn}
-    CS1 {vs outp}       CS2 {vs outn}
-    CS3 {vs vss}
+    RZA_1 {gp zp}       RZB_1 {gn zn}
+    RS1_1 {outp rsa}    RS1_2 {rsa vs}
+    RS2_1 {outn rsb}    RS2_2 {rsb vs}
+    CCA_1 {zp outp}     CCA_2 {zp outp}     CCA_3 {zp outp}     CCA_4 {zp outp}
+    CCB_1 {zn outn}     CCB_2 {zn outn}     CCB_3 {zn outn}     CCB_4 {zn outn}
+    CS1_1 {vs outp}     CS2_1 {vs outn}
+    CS3_1 {vs vss}
 }
 
-# rows from left to right, each the mirror image of itself about x = 0; F is a substrate fence,
-# DI and DC the dummies of the input pair and of the cmfb pair, :4 puts four gencells in one
-# slot, and a slash stacks passives in one column from the top
-set prow {M3A M2A M2B M7A M7B CM4 CM5 CM6 CM6 CM5 CM4 M7A M7B M2A M2B M3B}
-set nrow {MDA1 MDA2 M8A M6A M4A M9 M5A M5B M0 CM3 CM7 F DI M1A M1B F CM9 DC CM1 CM2
-          CM2 CM1 DC CM9 F M1B M1A DI F CM7 CM3 M0 M5A M5B CM8 M4B M6B M8B MDB2 MDB1}
-set crow {CCA RZA CS1/RS1 CS3 CS2/RS2 RZB CCB}
+# rows from the left end to the axis; the right half is the mirror image, with the names of
+# single devices of side A swapped for those of side B, so every matched group is centred on x = 0
+set swap {MDA1 MDB1 MDA2 MDB2 M8A M8B M9 CM8 RZA_1 RZB_1 CS1_1 CS2_1
+          RS1_1 RS1_2 RS2_1 RS2_2 CCA_1 CCA_3 CCA_2 CCA_4 CCB_1 CCB_3 CCB_2 CCB_4}
+set prow {D7 M7A M7B D7 D3 M3A M3B D3 D2 M2A M2B D2 DK CM4 CM5 CM6 DK}
+set nrow {MDA1 MDA2 M8A D6 M6A M6B D6 D4 M4A M4B D4 D5 M5A M5B D5 M0 M9 CM7 CM3
+          D1 M1A M1B D1 CM9 DC CM1 CM2 DC}
+set crow {RZA_1 CS1_1 RS1_1 RS2_1 CCA_1 CCB_1 CCB_2 CCA_2}
+set centre CS3_1
 
-# n-row terminals that leave downwards into the lower channel, or both ways
-set lower {CM1:g CM2:g CM9:d CM9:s}
-set through {M6A:d M6A:g M6B:d M6B:g}
+# n-row terminals that leave downwards into the lower channel
+set lower {CM1:g CM9:d}
+set through {}
 
-# channel tracks from the top; a pair puts its first net on metal2 and its second on metal4
-# at the same height, over mirrored spans, so that both halves see the same wire
-set upper_tracks {vbp {da db} vcp pd_b clamp {fp fn} {gp gn} {outp outn} {xa xb} cmo
-                  {inp inn} tail {sp sn} vcn cmi vbn vbcm ctail nd pd}
-set lower_tracks {{vs vcm} {gp gn} {outp outn} {zp zn}}
+# channel tracks from the top, all on metal2; the halves of a pair lie side by side between
+# vss shields, over the same span, so that each sees its mate and a shield; da and db, each
+# on one side of the axis, share one track with mirrored spans
+set upper_tracks {vbp vcp pd_b clamp vcm cmo cmi vcn vbn vbcm pd tail ctail nd
+                  vss outp outn vss gp gn vss fp fn vss xa xb vss sp sn vss da/db vss inp inn vss}
+set lower_tracks {vs vss outp outn vss gp gn vss zp zn vss rsa rsb vss}
+set pairs {outp outn gp gn fp fn sp sn xa xb inp inn zp zn rsa rsb}
 
 set ports {inp inn outp outn vcm cmo cmi pd pd_b clamp vbn vcn vcp vbp vbcm vdd vss}
 
@@ -177,6 +193,7 @@ proc up_to_m3 {layer x y dir} {
     return $y2
 }
 
+
 # a metal3 stub from y to a channel track, noted for the track and the clash check
 set stubs {}
 set taps {}
@@ -192,39 +209,43 @@ proc stub {x y net channels} {
     lappend ::stubs [list $x $lo $hi $net]
 }
 
-# device table; the dummies copy the finger of the pair that they flank
-foreach {name model w l nf pieces} $sizes {
-    set dev($name) [list $model [expr {$w / $nf / $pieces}] $l $nf $pieces]
+# device table
+foreach {name model w l nf units} $sizes {
+    set dev($name) [list $model [expr {$w / $nf / $units}] $l $nf $units]
     set used($name) 0
 }
-lassign $dev(M1A) model finger l
-set dev(DI) [list $model $finger $l 2 2]
-lassign $dev(CM1) model finger l
-set dev(DC) [list $model $finger $l 1 2]
-set used(DI) 0
-set used(DC) 0
+foreach {name like} $dummies {
+    lassign $dev($like) model finger l
+    set dev($name) [list $model $finger $l 1 0]
+    set supply [expr {[string match p* $model] ? "vdd" : "vss"}]
+    dict set nets $name [list $supply $supply $supply]
+}
+set dummy 0
 foreach {name model w l shape} $passives {set passive($name) [list $model $w $l $shape]}
 
-# one slot: its gencells side by side, the diffusion and contact extents, and its stubs
+proc mirrored {left} {
+    set right [lmap item [lreverse $left] {
+        expr {[dict exists $::swap $item] ? [dict get $::swap $item] : $item}
+    }]
+    return [concat $left $right]
+}
+foreach {a b} $swap {dict set swap $b $a}
+
+# one slot: its gencell, the diffusion and contact extents, and its stubs
 proc build_slot {item side} {
     global dev nets used lower through
-    set count 1
-    if {[string match *:* $item]} {lassign [split $item :] item count}
-    if {$item eq "F"} {return [dict create name F width 1.0]}
-    lassign $dev($item) model w l nf pieces
-    set insts {}
-    set width 0
-    for {set i 0} {$i < $count} {incr i} {
+    lassign $dev($item) model w l nf units
+    if {$units == 0} {
+        set inst dummy_[incr ::dummy]
+    } else {
         set inst [string tolower $item]_[incr used($item)]
-        if {$side eq "n"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
-        gencell $model $inst w $w l $l nf $nf guard 0 {*}$contacts
-        lassign [bounds $inst] x0 y0 x1 y1
-        set width [expr {$width + ($x1 - $x0) + ($i > 0 ? 0.5 : 0)}]
-        lappend insts $inst
+        if {$used($item) > $units} {error "$item: more units placed than the size table gives"}
     }
-    if {$used($item) > $pieces} {error "$item: more gencells placed than the size table gives"}
-    set diff [extent [lindex $insts 0] [expr {$side eq "n" ? "ndiff" : "pdiff"}]]
-    set contact [extent [lindex $insts 0] polycont]
+    if {$side eq "n"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
+    gencell $model $inst w $w l $l nf $nf guard 0 {*}$contacts
+    lassign [bounds $inst] x0 y0 x1 y1
+    set diff [extent $inst [expr {$side eq "n" ? "ndiff" : "pdiff"}]]
+    set contact [extent $inst polycont]
     lassign [dict get $nets $item] d g s
     set terms {}
     foreach term {g d s} net [list $g $d $s] {
@@ -235,9 +256,10 @@ proc build_slot {item side} {
         lappend terms [list $term $net $channels]
     }
     set down [llength [lsearch -all -index 2 -exact $terms lower]]
-    set need [expr {1.6 * max([llength $terms] - $down, $down) + 0.6}]
-    return [dict create name $item side $side insts $insts diff $diff contact $contact terms $terms \
-                devwidth $width width [expr {max($width, $need)}]]
+    set width [expr {$x1 - $x0}]
+    set need [expr {[llength $terms] ? 1.6 * max([llength $terms] - $down, $down) + 0.6 : 0}]
+    return [dict create name $item side $side insts [list $inst] diff $diff contact $contact \
+                terms $terms devwidth $width width [expr {max($width, $need)}]]
 }
 
 # a row placed symmetrically about x = 0, mirror slots made equally wide
@@ -258,82 +280,86 @@ proc place_row {items side} {
         dict set slot xl $x
         set x [expr {$x + [dict get $slot width]}]
         dict set slot xr $x
+        dict set slot flip [expr {[llength $placed] >= $n / 2}]
         set x [expr {$x + $::gap}]
         lappend placed $slot
     }
     return $placed
 }
 
-set pslots [place_row $prow p]
-set nslots [place_row $nrow n]
+set pslots [place_row [mirrored $prow] p]
+set nslots [place_row [mirrored $nrow] n]
 
 proc widest {slots} {
     set w 0
-    foreach slot $slots {
-        if {[dict get $slot name] ne "F"} {set w [expr {max($w, [lindex $::dev([dict get $slot name]) 1])}]}
-    }
+    foreach slot $slots {set w [expr {max($w, [lindex $::dev([dict get $slot name]) 1])}]}
     return $w
 }
 
 # vertical plan: p diffusion bottoms at 0, then the upper channel, the n row with its
-# diffusion tops aligned, the lower channel and the passives
+# diffusion tops aligned, the vss band, the lower channel and the passives
 set pring_top [expr {[widest $pslots] + 1.2}]
 set pring_bot -2.4
 set upper_top [expr {$pring_bot - 1.2}]
 set nring_top [expr {$upper_top - $pitch * ([llength $upper_tracks] - 1) - 1.2}]
 set ndt [expr {$nring_top - 2.4}]
 set nring_bot [expr {$ndt - [widest $nslots] - 1.2}]
-set lower_top [expr {$nring_bot - 1.6}]
+set lower_top [expr {$nring_bot - 3.6}]
 set crow_top [expr {$lower_top - $pitch * ([llength $lower_tracks] - 1) - 1.4}]
+set shields {}
 foreach {channel entries} [list upper $upper_tracks lower $lower_tracks] {
     set i 0
-    foreach entry $entries {
-        foreach net $entry {set track($channel,$net) [expr {[set ${channel}_top] - $i * $pitch}]}
+    foreach net $entries {
+        set y [expr {[set ${channel}_top] - $i * $pitch}]
+        if {$net eq "vss"} {lappend shields $y}
+        foreach name [split $net /] {set track($channel,$name) $y}
         incr i
     }
 }
-
-# capacitor plates on vss rise to the rail of the substrate ring above the lower channel
-set track(lower,vss) $nring_bot
 
 # gencells into their slots; strips, fingers and the gate contact row from the extents
 proc settle {slots} {
     global dev ndt
     set result {}
     foreach slot $slots {
-        if {[dict get $slot name] ne "F"} {
-            lassign $dev([dict get $slot name]) model w l nf
-            lassign [dict get $slot diff] ex0 ey0 ex1 ey1
-            lassign [dict get $slot contact] cx0 cy0 cx1 cy1
-            if {[dict get $slot side] eq "p"} {
-                set y [expr {-$ey0}]
-                dict set slot db 0.0
-                dict set slot dt $w
-            } else {
-                set y [expr {$ndt - $ey1}]
-                dict set slot db [expr {$ndt - $w}]
-                dict set slot dt $ndt
-            }
-            dict set slot pad [expr {$y + ($cy0 + $cy1) / 2.0}]
-            set x [expr {([dict get $slot xl] + [dict get $slot xr] - [dict get $slot devwidth]) / 2.0}]
-            set pitch [expr {$l + 0.29}]
-            set sources {}
-            set drains {}
-            set fingers {}
-            foreach inst [dict get $slot insts] {
-                place $inst $x $y
-                for {set k 0} {$k <= $nf} {incr k} {
-                    set sx [expr {$x + $ex0 + 0.145 + $k * $pitch}]
-                    if {$k % 2 == 0} {lappend sources $sx} else {lappend drains $sx}
-                    if {$k < $nf} {lappend fingers [expr {$sx + $pitch / 2.0}]}
-                }
-                lassign [bounds $inst] x0 y0 x1 y1
-                set x [expr {$x1 + 0.5}]
-            }
-            dict set slot sources $sources
-            dict set slot drains $drains
-            dict set slot fingers $fingers
+        lassign $dev([dict get $slot name]) model w l nf
+        lassign [dict get $slot diff] ex0 ey0 ex1 ey1
+        lassign [dict get $slot contact] cx0 cy0 cx1 cy1
+        if {[dict get $slot side] eq "p"} {
+            set y [expr {-$ey0}]
+            dict set slot db 0.0
+            dict set slot dt $w
+        } else {
+            set y [expr {$ndt - $ey1}]
+            dict set slot db [expr {$ndt - $w}]
+            dict set slot dt $ndt
         }
+        dict set slot pad [expr {$y + ($cy0 + $cy1) / 2.0}]
+        set x [expr {([dict get $slot xl] + [dict get $slot xr] - [dict get $slot devwidth]) / 2.0}]
+        set pitch [expr {$l + 0.29}]
+        set sources {}
+        set drains {}
+        set fingers {}
+        set inst [lindex [dict get $slot insts] 0]
+        place $inst $x $y
+        lassign [bounds $inst] x0 y0 x1 y1
+        set flip [dict get $slot flip]
+        if {$flip} {
+            select cell $inst
+            sideways
+            select clear
+            lassign [bounds $inst] u0 v0 u1 v1
+            if {abs($u0 - $x0) > 0.001 || abs($v0 - $y0) > 0.001} {error "$inst moved in its flip"}
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            set sx [expr {$x + $ex0 + 0.145 + $k * $pitch}]
+            if {$flip} {set sx [expr {$x0 + $x1 - $sx}]}
+            if {$k % 2 == 0} {lappend sources $sx} else {lappend drains $sx}
+            if {$k < $nf} {lappend fingers [expr {$flip ? $sx - $pitch / 2.0 : $sx + $pitch / 2.0}]}
+        }
+        dict set slot sources [lsort -real $sources]
+        dict set slot drains [lsort -real $drains]
+        dict set slot fingers [lsort -real $fingers]
         lappend result $slot
     }
     return $result
@@ -366,10 +392,6 @@ proc columns {slots parity} {
     set result {}
     for {set i 0} {$i < $n} {incr i} {
         set slot [lindex $slots $i]
-        if {[dict get $slot name] eq "F"} {
-            lappend result $slot
-            continue
-        }
         set terms [dict get $slot terms]
         set partner [lindex $result [expr {$n - 1 - $i}]]
         if {$i >= $n / 2 && [llength [dict get $partner terms]] == [llength $terms]} {
@@ -400,7 +422,6 @@ set nslots [columns $nslots 0.8]
 # one transistor slot: gate bar, drain and source bars, strips into the rails, stubs
 proc wire_slot {slot} {
     global dev nets pring_top nring_bot
-    if {[dict get $slot name] eq "F"} return
     lassign $dev([dict get $slot name]) model w l nf
     lassign [dict get $nets [dict get $slot name]] dnet gnet snet
     set dt [dict get $slot dt]
@@ -464,41 +485,13 @@ proc wire_slot {slot} {
 }
 foreach slot [concat $pslots $nslots] {wire_slot $slot}
 
-# nwell with its tap ring, and the substrate ring with fences around the pairs
-set xmax 0
-foreach slot [concat $pslots $nslots] {set xmax [expr {max($xmax, [dict get $slot xr])}]}
-set ring [expr {$xmax + 1.2}]
-box values [u -$ring] [u $pring_bot] [u $ring] [u $pring_top]
-sky130::nwell_draw
-box values [u -$ring] [u $nring_bot] [u $ring] [u $nring_top]
-sky130::subconn_guard_draw
-foreach slot $nslots {
-    if {[dict get $slot name] ne "F"} continue
-    set x [expr {([dict get $slot xl] + [dict get $slot xr]) / 2.0}]
-    box values [u [expr {$x - 0.085}]] [u $nring_bot] [u [expr {$x + 0.085}]] [u $nring_top]
-    sky130::subconn_draw
-}
-
-# supply rails on the outer ring edges
-foreach net {vdd vss} y [list $pring_top $nring_bot] {
-    set edge [expr {$ring - 0.4}]
-    box values [u -$edge] [u [expr {$y - 0.085}]] [u $edge] [u [expr {$y + 0.085}]]
-    sky130::mcon_draw
-    rect m1 -$edge [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
-    rect via1 [expr {0.1 - $edge}] [expr {$y - 0.13}] [expr {$edge - 0.1}] [expr {$y + 0.13}]
-    rect m2 -$edge [expr {$y - 0.5}] $edge [expr {$y + 0.5}]
-    box values [u [expr {0.6 - $edge}]] [u [expr {$y - 0.1}]] [u [expr {0.8 - $edge}]] [u [expr {$y + 0.1}]]
-    label $net c m2
-}
-
-# each passive gencell is made on first use, so that a column can be sized before placing
+# each passive gencell is made on first use, so that the row can be sized before placing
 proc passive_cell {name} {
     set inst [string tolower $name]
     if {![info exists ::made($name)]} {
         lassign $::passive($name) model w l shape
         if {[string match cap* $model]} {
-            lassign $shape nx ny
-            gencell $model $inst w $w l $l nx $nx ny $ny
+            gencell $model $inst w $w l $l nx 1 ny 1
         } else {
             gencell $model $inst w $w l [expr {$l / $shape}] nx $shape guard 0
         }
@@ -508,8 +501,17 @@ proc passive_cell {name} {
     return [list $inst [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
-# a capacitor array: its plates are w + 1.86 wide, the top plate strip over the middle of
-# each capacitor and the bottom plate strip at the far edge; both rise on metal4 to where
+# the room that a passive takes beside the last one, as its procedure below draws it
+proc footprint {name} {
+    lassign $::passive($name) model w l shape
+    lassign [passive_cell $name] inst width height
+    if {[string match cap* $model]} {return $width}
+    if {$shape == 1} {return [expr {2.4 + $width / 2.0}]}
+    return [expr {1.4 + $width - $w / 2.0}]
+}
+
+# a capacitor: its plate is w + 1.86 wide, the top plate strip over its middle
+# and the bottom plate strip at the far edge; both rise on metal4 to where
 # metal3 clears the capacitor by capm.11
 proc capacitor {name xl flip top} {
     lassign $::passive($name) model w l shape
@@ -529,7 +531,6 @@ proc capacitor {name xl flip top} {
             set x [expr {$flip ? $x1 - $dx : $x0 + $dx}]
             rect m4 [expr {$x - 0.24}] [expr {$plate_top - 1.0}] [expr {$x + 0.24}] [expr {$y + 0.2}]
             stub $x [up_to_m3 m4 $x $y 1] $net lower
-            if {$net eq "vss"} {via2 $x $::track(lower,vss)}
         }
     }
     return [expr {$flip ? $x0 : $x1}]
@@ -587,99 +588,142 @@ proc resistor {name xl flip top {clear 0}} {
     return [expr {$out + $s * 0.6}]
 }
 
-proc passive {name xl flip top {clear 0}} {
-    if {[string match cap* [lindex $::passive($name) 0]]} {
-        return [capacitor $name $xl $flip [expr {$top - 0.5}]]
-    }
-    return [resistor $name $xl $flip $top $clear]
-}
 
-# a column of passives stacked from the top and centred on each other; the leads of a
-# resistor rise past the capacitor above it, 1.25 um clear of its bottom plate
-proc column {names xl flip} {
-    if {[llength $names] == 1} {return [passive $names $xl $flip [expr {$::crow_top - 2.0}]]}
-    set s [expr {$flip ? -1 : 1}]
-    set width 0
-    set clear 0
-    foreach name $names {
-        lassign [passive_cell $name] inst w h
-        if {[string match cap* [lindex $::passive($name) 0]]} {
-            set clear [expr {max($clear, $w / 2.0 + 1.45)}]
-            set width [expr {max($width, 2.0 * $clear + 1.2)}]
+# passives outwards from the centre one, the right half the mirror image of the left
+set pgap 1.6
+lassign [passive_cell $centre] inst width height
+set half [expr {$width / 2.0}]
+capacitor $centre -$half 0 [expr {$crow_top - 2.5}]
+set x [expr {$half + $pgap}]
+foreach name [lreverse $crow] {set x [expr {$x + [footprint $name] + $pgap}]}
+set pmax [expr {$x - $pgap}]
+foreach {items x flip} [list $crow -$pmax 0 [lmap name $crow {dict get $swap $name}] $pmax 1] {
+    foreach name $items {
+        if {[string match cap* [lindex $passive($name) 0]]} {
+            capacitor $name $x $flip [expr {$crow_top - 2.5}]
         } else {
-            set width [expr {max($width, $w + 1.6)}]
+            resistor $name $x $flip [expr {$crow_top - 2.0}]
         }
-    }
-    set centre [expr {$xl + $s * $width / 2.0}]
-    set top [expr {$::crow_top - 2.0}]
-    foreach name $names {
-        lassign [passive_cell $name] inst w h
-        if {[string match cap* [lindex $::passive($name) 0]]} {
-            passive $name [expr {$centre - $s * $w / 2.0}] $flip $top
-            set top [expr {$top - 0.5 - $h - 1.5}]
-        } else {
-            passive $name [expr {$centre - $s * ($w / 2.0 + 0.8)}] $flip $top $clear
-            set top [expr {$top - $h - 1.5}]
-        }
-    }
-    return [expr {$xl + $s * $width}]
-}
-
-# passives from both ends inwards, the right half mirrored; an odd one out is a capacitor
-# centred on x = 0, placed first so that the others can be checked against it
-set half [expr {[llength $crow] / 2}]
-set odd [expr {[llength $crow] % 2}]
-set middle {}
-if {$odd} {
-    set name [lindex $crow $half]
-    if {![string match cap* [lindex $passive($name) 0]]} {error "$name: only a capacitor can sit in the middle"}
-    lassign [passive_cell $name] inst width height
-    passive $name [expr {-$width / 2.0}] 0 [expr {$crow_top - 2.0}]
-    set middle [list [expr {-$width / 2.0}] [expr {$width / 2.0}]]
-}
-foreach {columns x flip step} [list [lrange $crow 0 $half-1] -$xmax 0 2.0 \
-                                    [lreverse [lrange $crow $half+$odd end]] $xmax 1 -2.0] {
-    foreach names $columns {set x [expr {[column [split $names /] $x $flip] + $step}]}
-    if {$middle ne "" && ($flip ? $x < [lindex $middle 1] : $x > [lindex $middle 0])} {
-        error "passives overlap the middle one by [expr {abs($x - [lindex $middle $flip])}] um"
+        set x [expr {$x + ($flip ? -1 : 1) * ([footprint $name] + $pgap)}]
     }
 }
 
-# tracks over the span of their stubs, a pair's two nets over mirrored spans
+# the outputs and driver gates go down to the lower channel beside the rows at the left end,
+# each pair between vss columns as in the channels
+set xmax 0
+foreach slot [concat $pslots $nslots] {set xmax [expr {max($xmax, [dict get $slot xr])}]}
+set reach [expr {max($xmax, $pmax)}]
+set columns {}
+foreach net {vss gn gp vss outn outp vss} {
+    set x [expr {-$reach - 0.8 * ([llength $columns] + 1)}]
+    if {$net eq "vss"} {
+        lappend columns $x
+    } else {
+        lappend columns {}
+        stub $x $track(upper,$net) $net {upper lower}
+    }
+}
+set columns [lsearch -all -inline -not -exact $columns {}]
+lappend columns [expr {$reach + 0.8}]
+set side [expr {$reach + 0.8 * 7}]
+set left [expr {-$side - 1.2}]
+set right [expr {$reach + 2.4}]
+
+# nwell with its tap ring, and the substrate ring
+box values [u $left] [u $pring_bot] [u $right] [u $pring_top]
+sky130::nwell_draw
+box values [u $left] [u $nring_bot] [u $right] [u $nring_top]
+sky130::subconn_guard_draw
+
+# supply rails on the outer ring edges, each a 3 um band out to both edges, vdd on
+# metal2 to metal4 and vss on metal2 with a metal4 band tied between the stubs that cross it
+foreach net {vdd vss} y [list $pring_top $nring_bot] dir {1 -1} {
+    set x0 [expr {$left + 0.4}]
+    set x1 [expr {$right - 0.4}]
+    box values [u $x0] [u [expr {$y - 0.085}]] [u $x1] [u [expr {$y + 0.085}]]
+    sky130::mcon_draw
+    rect m1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    rect via1 [expr {$x0 + 0.1}] [expr {$y - 0.13}] [expr {$x1 - 0.1}] [expr {$y + 0.13}]
+    set near [expr {$y - 0.5 * $dir}]
+    set far [expr {$y + 2.5 * $dir}]
+    rect m2 $left $near $right $far
+    rect m4 $left $near $right $far
+    foreach x [list $left [expr {$right - 0.2}]] {
+        box values [u $x] [u [expr {$far - 0.3 * $dir - 0.1}]] [u [expr {$x + 0.2}]] [u [expr {$far - 0.3 * $dir + 0.1}]]
+        label $net c m2
+    }
+    set band($net) [list $near $far]
+}
+lassign [lsort -real $band(vdd)] lo hi
+rect m3 $left $lo $right $hi
+rect via2 [expr {$left + 0.3}] [expr {$lo + 0.3}] [expr {$right - 0.3}] [expr {$lo + 1.2}]
+rect via3 [expr {$left + 0.3}] [expr {$lo + 1.8}] [expr {$right - 0.3}] [expr {$hi - 0.3}]
+lassign [lsort -real $band(vss)] lo hi
+set crossing [lmap s $stubs {expr {[lindex $s 1] < $lo ? [lindex $s 0] : [continue]}}]
+for {set x [expr {$left + 1.5}]} {$x < $right - 1.5} {set x [expr {$x + 0.1}]} {
+    set free 1
+    foreach c $crossing {if {abs($x - $c) < 1.6} {set free 0; break}}
+    if {!$free} continue
+    rect m3 [expr {$x - 1.0}] [expr {$lo + 0.2}] [expr {$x + 1.0}] [expr {$hi - 0.2}]
+    rect via2 [expr {$x - 0.8}] [expr {$lo + 0.5}] [expr {$x - 0.3}] [expr {$hi - 0.5}]
+    rect via3 [expr {$x + 0.2}] [expr {$lo + 0.5}] [expr {$x + 0.8}] [expr {$hi - 0.5}]
+    set x [expr {$x + 3.0}]
+}
+
+# tracks over the span of their stubs, the halves of a pair over the span of both; a shared
+# track takes mirrored spans, and a port runs on to the right edge, where it is labelled
 proc tracks {channel entries} {
-    global taps track ports
+    global taps track ports pairs right labelled
     set xs [dict create]
     foreach tap $taps {
         lassign $tap ch net x
         if {$ch eq $channel} {dict lappend xs $net $x}
     }
     foreach entry $entries {
-        foreach net $entry {
-            if {![dict exists $xs $net]} {error "$channel track $net has no stub"}
+        if {$entry eq "vss"} continue
+        lassign [split $entry /] net mirror
+        foreach name [split $entry /] {
+            if {![dict exists $xs $name]} {error "$channel track $name has no stub"}
         }
-        lassign $entry first second
-        set all [dict get $xs $first]
-        if {$second ne ""} {lappend all {*}[lmap x [dict get $xs $second] {expr {-$x}}]}
+        set all [dict get $xs $net]
+        set index [lsearch -exact $pairs $net]
+        if {$index >= 0} {lappend all {*}[dict get $xs [lindex $pairs [expr {$index ^ 1}]]]}
+        if {$mirror ne ""} {lappend all {*}[lmap x [dict get $xs $mirror] {expr {-$x}}]}
         set lo [expr {[tcl::mathfunc::min {*}$all] - 0.3}]
         set hi [expr {[tcl::mathfunc::max {*}$all] + 0.3}]
-        set spans [list $first m2 $lo $hi]
-        if {$second ne ""} {lappend spans $second m4 [expr {-$hi}] [expr {-$lo}]}
-        foreach {net layer lo hi} $spans {
-            set y $track($channel,$net)
-            rect $layer $lo [expr {$y - 0.2}] $hi [expr {$y + 0.2}]
-            foreach x [dict get $xs $net] {
-                if {$layer eq "m2"} {via2 $x $y} else {via3 $x $y}
-            }
-            if {$net in $ports && ![info exists ::labelled($net)]} {
-                set ::labelled($net) 1
-                box values [u [expr {$lo + 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$lo + 0.3}]] [u [expr {$y + 0.1}]]
-                label $net c $layer
+        set y $track($channel,$net)
+        set spans [list $net $lo $hi]
+        if {$mirror ne ""} {lappend spans $mirror [expr {-$hi}] [expr {-$lo}]}
+        foreach {name lo hi} $spans {
+            set port [expr {$name in $ports && $channel eq "upper"}]
+            if {$port} {set hi $right}
+            rect m2 $lo [expr {$y - 0.2}] $hi [expr {$y + 0.2}]
+            foreach x [dict get $xs $name] {via2 $x $y}
+            if {![info exists labelled($name)]} {
+                set labelled($name) 1
+                set x [expr {$port ? $right - 0.2 : $lo + 0.1}]
+                box values [u $x] [u [expr {$y - 0.1}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.1}]]
+                label $name c m2
             }
         }
     }
 }
 tracks upper $upper_tracks
 tracks lower $lower_tracks
+
+# the shields span the channel and join the vss band and the vss columns at both ends
+foreach y $shields {
+    rect m2 [expr {-$side - 0.3}] [expr {$y - 0.2}] [expr {$reach + 1.1}] [expr {$y + 0.2}]
+}
+foreach tap $taps {
+    lassign $tap channel net x
+    if {$net eq "vss"} {via2 $x $track(lower,vss)}
+}
+foreach x $columns {
+    rect m3 [expr {$x - 0.2}] [expr {[lindex $shields end] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $shields 0] + 0.2}]
+    foreach y $shields {via2 $x $y}
+    via2 $x [expr {$nring_bot - 1.0}]
+}
 
 # stubs of different nets must keep apart; those of one net that end side by side closer
 # than the metal3 spacing are joined where they meet
@@ -689,7 +733,7 @@ for {set i 0} {$i < $n} {incr i} {
     for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
         lassign [lindex $stubs $j] xb b0 b1 nb
         if {abs($xa - $xb) >= 0.7 || $a0 >= $b1 + 0.7 || $b0 >= $a1 + 0.7} continue
-        if {$na ne $nb} {error "stubs of $na and $nb clash at x = $xa"}
+        if {$na ne $nb} {error "stubs of $na and $nb clash at x = $xa: [lindex $stubs $i] [lindex $stubs $j]"}
         set lo [expr {max($a0, $b0) - 0.2}]
         set hi [expr {min($a1, $b1) + 0.2}]
         if {$hi > $lo} {rect m3 $xa $lo $xb $hi}
