@@ -98,14 +98,23 @@ set crow {RZA_1 CS1_1 RS1_1 RS2_1 CCA_1 CCB_1 CCB_2 CCA_2}
 set centre CS3_1
 
 # n-row terminals that leave downwards into the lower channel
-set lower {CM1:g CM9:d}
-set through {}
+set lower {CM9:d}
+set through {CM1:g}
+
+# matching stubs for the cmfb's xa and xb. xb carries the gates of CM2 (vcm) and CM6 (cmo,
+# vdd), xa that of CM1 (vs): xa and xb run the channel's width between the vcm track and a
+# vs track of a set half length, a cmo line under xa and a metal2 plate of xa over the
+# dummy beside each CM4 make up the rest, and CM4 takes a second stub to match CM5 and CM6
+set extra {CM4 {d xa upper}}
+set reaches {xa 60 xb 60 vs 60}
+set underlay {cmo xa 77}
+set plate 4.5
 
 # channel tracks from the top, all on metal2; the halves of a pair lie side by side between
 # vss shields, over the same span, so that each sees its mate and a shield; da and db, each
 # on one side of the axis, share one track with mirrored spans
-set upper_tracks {vbp vcp pd_b clamp vcm cmo cmi vcn vbn vbcm pd tail ctail nd
-                  vss outp outn vss gp gn vss fp fn vss xa xb vss sp sn vss da/db vss inp inn vss}
+set upper_tracks {vbp vcp pd_b clamp vcm xa xb vs vss cmo cmi vcn vbn vbcm pd tail ctail nd
+                  vss outp outn vss gp gn vss fp fn vss sp sn vss da/db vss inp inn vss}
 set lower_tracks {vs vss outp outn vss gp gn vss zp zn vss rsa rsb vss}
 set pairs {outp outn gp gn fp fn sp sn xa xb inp inn zp zn rsa rsb}
 
@@ -255,6 +264,7 @@ proc build_slot {item side} {
         if {"$item:$term" in $through} {set channels {upper lower}}
         lappend terms [list $term $net $channels]
     }
+    if {[dict exists $::extra $item]} {lappend terms [dict get $::extra $item]}
     set down [llength [lsearch -all -index 2 -exact $terms lower]]
     set width [expr {$x1 - $x0}]
     set need [expr {[llength $terms] ? 1.6 * max([llength $terms] - $down, $down) + 0.6 : 0}]
@@ -670,10 +680,11 @@ for {set x [expr {$left + 1.5}]} {$x < $right - 1.5} {set x [expr {$x + 0.1}]} {
     set x [expr {$x + 3.0}]
 }
 
-# tracks over the span of their stubs, the halves of a pair over the span of both; a shared
-# track takes mirrored spans, and a port runs on to the right edge, where it is labelled
+# tracks span their stubs symmetrically about the axis, the halves of a pair over the span of
+# both, and a shared track takes mirrored spans. A port runs from edge to edge, so that the
+# right half sees no more of it than the left, and is labelled at the right edge.
 proc tracks {channel entries} {
-    global taps track ports pairs right labelled
+    global taps track ports pairs reaches left right labelled
     set xs [dict create]
     foreach tap $taps {
         lassign $tap ch net x
@@ -691,12 +702,23 @@ proc tracks {channel entries} {
         if {$mirror ne ""} {lappend all {*}[lmap x [dict get $xs $mirror] {expr {-$x}}]}
         set lo [expr {[tcl::mathfunc::min {*}$all] - 0.3}]
         set hi [expr {[tcl::mathfunc::max {*}$all] + 0.3}]
+        if {$index < 0 && $mirror eq ""} {
+            set hi [expr {max(-$lo, $hi)}]
+            set lo [expr {-$hi}]
+        }
+        if {[dict exists $reaches $net]} {
+            set hi [expr {max($hi, [dict get $reaches $net])}]
+            set lo [expr {-$hi}]
+        }
         set y $track($channel,$net)
         set spans [list $net $lo $hi]
         if {$mirror ne ""} {lappend spans $mirror [expr {-$hi}] [expr {-$lo}]}
         foreach {name lo hi} $spans {
             set port [expr {$name in $ports && $channel eq "upper"}]
-            if {$port} {set hi $right}
+            if {$port} {
+                set lo $left
+                set hi $right
+            }
             rect m2 $lo [expr {$y - 0.2}] $hi [expr {$y + 0.2}]
             foreach x [dict get $xs $name] {via2 $x $y}
             if {![info exists labelled($name)]} {
@@ -710,6 +732,28 @@ proc tracks {channel entries} {
 }
 tracks upper $upper_tracks
 tracks lower $lower_tracks
+
+# an underlay hangs from a metal1 riser between the stub columns at the axis
+foreach {net other length} $underlay {
+    set y $track(upper,$other)
+    rect m1 [expr {-$length / 2.0}] [expr {$y - 0.2}] [expr {$length / 2.0}] [expr {$y + 0.2}]
+    rect m1 -0.55 $y -0.25 $track(upper,$net)
+    via1 -0.4 $track(upper,$net)
+}
+
+# the xa plates over the dummies outside CM4, joined to its drain bar
+foreach slots [list $pslots [lreverse $pslots]] dir {1 -1} {
+    for {set i 1} {$i < [llength $slots] / 2} {incr i} {
+        if {[dict get [lindex $slots $i] name] ne "CM4"} continue
+        set cm4 [lindex $slots $i]
+        set dummy [lindex $slots [expr {$i - 1}]]
+        set x0 [expr {$dir > 0 ? [dict get $dummy xl] : [dict get $dummy xr]}]
+        set x1 [expr {$dir > 0 ? [lindex [dict get $cm4 drains] 0] : [lindex [dict get $cm4 drains] end]}]
+        rect m2 $x0 0.3 [expr {$x1 + 0.2 * $dir}] 0.7
+        rect m2 [expr {$dir > 0 ? [dict get $dummy xl] : [dict get $dummy xr]}] 0.3 \
+                [expr {$dir > 0 ? [dict get $dummy xr] : [dict get $dummy xl]}] [expr {0.3 + $plate}]
+    }
+}
 
 # the shields span the channel and join the vss band and the vss columns at both ends
 foreach y $shields {
