@@ -113,8 +113,8 @@ set plate 4.5
 # channel tracks from the top, all on metal2; the halves of a pair lie side by side between
 # vss shields, over the same span, so that each sees its mate and a shield; da and db, each
 # on one side of the axis, share one track with mirrored spans
-set upper_tracks {vbp vcp pd_b clamp vcm xa xb vs vss cmo cmi vcn vbn vbcm pd tail ctail nd
-                  vss outp outn vss gp gn vss fp fn vss sp sn vss da/db vss inp inn vss}
+set upper_tracks {vbp vcp vss fp fn vss pd_b clamp vcm xa xb vs vss cmo cmi vcn vbn vbcm pd tail
+                  ctail nd vss outp outn vss gp gn vss sp sn vss da/db vss inp inn vss}
 set lower_tracks {vs vss outp outn vss gp gn vss zp zn vss rsa rsb vss}
 set pairs {outp outn gp gn fp fn sp sn xa xb inp inn zp zn rsa rsb}
 
