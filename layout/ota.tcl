@@ -120,6 +120,10 @@ set pairs {outp outn gp gn fp fn sp sn xa xb inp inn zp zn rsa rsb}
 
 set ports {inp inn outp outn vcm cmo cmi pd pd_b clamp vbn vcn vcp vbp vbcm vdd vss}
 
+# outn steps down past the input tracks at the right edge, so the signal pins read outp, inp,
+# inn, outn from the top and the filter's two halves leave the cell mirrored
+set jog outn
+
 # track and stub pitch, gap between slots; p-row stubs sit on even columns, n-row ones on odd
 set pitch 0.8
 set gap 0.6
@@ -639,6 +643,10 @@ set side [expr {$reach + 0.8 * 7}]
 set left [expr {-$side - 1.2}]
 set right [expr {$reach + 2.4}]
 
+# pins end on the cell's outline, just outside the wells
+set edge_left [expr {$left - 0.4}]
+set edge_right [expr {$right + 0.4}]
+
 # nwell with its tap ring, and the substrate ring
 box values [u $left] [u $pring_bot] [u $right] [u $pring_top]
 sky130::nwell_draw
@@ -656,9 +664,9 @@ foreach net {vdd vss} y [list $pring_top $nring_bot] dir {1 -1} {
     rect via1 [expr {$x0 + 0.1}] [expr {$y - 0.13}] [expr {$x1 - 0.1}] [expr {$y + 0.13}]
     set near [expr {$y - 0.5 * $dir}]
     set far [expr {$y + 2.5 * $dir}]
-    rect m2 $left $near $right $far
-    rect m4 $left $near $right $far
-    foreach x [list $left [expr {$right - 0.2}]] {
+    rect m2 $edge_left $near $edge_right $far
+    rect m4 $edge_left $near $edge_right $far
+    foreach x [list $edge_left [expr {$edge_right - 0.2}]] {
         box values [u $x] [u [expr {$far - 0.3 * $dir - 0.1}]] [u [expr {$x + 0.2}]] [u [expr {$far - 0.3 * $dir + 0.1}]]
         label $net c m2
     }
@@ -684,7 +692,7 @@ for {set x [expr {$left + 1.5}]} {$x < $right - 1.5} {set x [expr {$x + 0.1}]} {
 # both, and a shared track takes mirrored spans. A port runs from edge to edge, so that the
 # right half sees no more of it than the left, and is labelled at the right edge.
 proc tracks {channel entries} {
-    global taps track ports pairs reaches left right labelled
+    global taps track ports pairs reaches edge_left edge_right right labelled jog upper_top pitch upper_tracks
     set xs [dict create]
     foreach tap $taps {
         lassign $tap ch net x
@@ -716,14 +724,26 @@ proc tracks {channel entries} {
         foreach {name lo hi} $spans {
             set port [expr {$name in $ports && $channel eq "upper"}]
             if {$port} {
-                set lo $left
-                set hi $right
+                set lo $edge_left
+                set hi $edge_right
+            }
+            if {$port && $name eq $jog} {
+                set hi [expr {$right - 0.6}]
+                set x [expr {$right - 0.8}]
+                set y2 [expr {$upper_top - $pitch * [llength $upper_tracks]}]
+                rect m3 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                via2 $x $y
+                via2 $x $y2
+                rect m2 [expr {$x - 0.2}] [expr {$y2 - 0.2}] $edge_right [expr {$y2 + 0.2}]
+                box values [u [expr {$edge_right - 0.2}]] [u [expr {$y2 - 0.1}]] [u $edge_right] [u [expr {$y2 + 0.1}]]
+                label $name c m2
+                set labelled($name) 1
             }
             rect m2 $lo [expr {$y - 0.2}] $hi [expr {$y + 0.2}]
             foreach x [dict get $xs $name] {via2 $x $y}
             if {![info exists labelled($name)]} {
                 set labelled($name) 1
-                set x [expr {$port ? $right - 0.2 : $lo + 0.1}]
+                set x [expr {$port ? $edge_right - 0.2 : $lo + 0.1}]
                 box values [u $x] [u [expr {$y - 0.1}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.1}]]
                 label $name c m2
             }
