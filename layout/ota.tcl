@@ -424,12 +424,16 @@ proc columns {slots parity} {
                 }
                 lappend cols $col
             }
+            if {[dict get $slot name] in $::turned && [llength $down] == 0} {
+                dict set slot terms [lreverse $terms]
+            }
         }
         dict set slot cols $cols
         lappend result $slot
     }
     return $result
 }
+set turned {M1B M2B M3B M4B M5B M6B M7B}
 set pslots [columns $pslots 0.0]
 set nslots [columns $nslots 0.8]
 
