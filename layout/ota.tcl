@@ -91,10 +91,67 @@ set nets {
 # single devices of side A swapped for those of side B, so every matched group is centred on x = 0
 set swap {MDA1 MDB1 MDA2 MDB2 M8A M8B M9 CM8 RZA_1 RZB_1 CS1_1 CS2_1
           RS1_1 RS1_2 RS2_1 RS2_2 CCA_1 CCA_3 CCA_2 CCA_4 CCB_1 CCB_3 CCB_2 CCB_4}
-set prow {D7 M7A M7B D7 D3 M3A M3B D3 D2 M2A M2B D2 DK CM4 CM5 CM6 DK}
-set nrow {MDA1 MDA2 M8A D6 M6A M6B D6 D4 M4A M4B D4 D5 M5A M5B D5 M0 M9 CM7 CM3
-          D1 M1A M1B D1 CM9 DC CM1 CM2 DC}
-set crow {RZA_1 CS1_1 RS1_1 RS2_1 CCA_1 CCB_1 CCB_2 CCA_2}
+
+# slot centre and width, and the stub column of each terminal. Stubs sit on a 1.6 um grid,
+# the p row's on even multiples of 0.8 um and the n row's on odd ones, so that neighbours
+# from the two rows interleave. The B unit of a pair takes its stubs in mirrored order, so
+# both halves see like neighbours, and CM4 carries a matching stub on its drain.
+set prow {
+    D7   -129.51  2.94 {}
+    M7A  -117.955 18.97 {g -121.6 d -112.0}
+    M7B  -98.385  18.97 {d -102.4 g -92.8}
+    D7   -86.83   2.94 {}
+    D3   -84.04   1.44 {}
+    M3A  -80.02   5.4  {g -81.6 d -80.0 s -78.4}
+    M3B  -74.02   5.4  {s -75.2 d -73.6 g -72.0}
+    D3   -70.0    1.44 {}
+    D2   -66.71   3.94 {}
+    M2A  -53.945  20.39 {g -57.6 d -48.0}
+    M2B  -32.955  20.39 {d -36.8 g -27.2}
+    D2   -20.19   3.94 {}
+    DK   -16.4    2.44 {}
+    CM4  -12.68   3.8  {g -12.8 d -11.2}
+    CM5  -8.96    2.44 {g -9.6}
+    CM6  -5.24    3.8  {g -6.4 d -4.8}
+    DK   -1.52    2.44 {}
+}
+set nrow {
+    MDA1 -130.64  5.4  {g -132.0 d -130.4 s -128.8}
+    MDA2 -124.64  5.4  {g -125.6 d -124.0 s -122.4}
+    M8A  -119.44  3.8  {g -120.8 d -119.2}
+    D6   -116.5   0.88 {}
+    M6A  -113.56  3.8  {g -114.4 d -112.8}
+    M6B  -109.16  3.8  {d -109.6 g -108.0}
+    D6   -106.22  0.88 {}
+    D4   -104.64  1.08 {}
+    M4A  -100.8   5.4  {g -101.6 d -100.0 s -98.4}
+    M4B  -94.8    5.4  {s -96.8 d -95.2 g -93.6}
+    D4   -90.96   1.08 {}
+    D5   -88.53   2.58 {}
+    M5A  -84.74   3.8  {g -85.6 d -84.0}
+    M5B  -80.34   3.8  {d -80.8 g -79.2}
+    D5   -76.55   2.58 {}
+    M0   -72.225  4.87 {g -72.8 d -71.2}
+    M9   -66.49   5.4  {g -68.0 d -64.8}
+    CM7  -61.29   3.8  {g -61.6 d -60.0}
+    CM3  -54.065  9.45 {g -56.8 d -52.0}
+    D1   -48.05   1.38 {}
+    M1A  -42.255  9.01 {g -45.6 d -42.4 s -39.2}
+    M1B  -32.645  9.01 {s -36.0 d -32.8 g -29.6}
+    D1   -26.85   1.38 {}
+    CM9  -23.66   3.8  {g -24.8 d -22.4 s -23.2}
+    DC   -20.12   2.08 {}
+    CM1  -14.755  7.45 {g -16.8 d -13.6 s -12.0}
+    CM2  -6.705   7.45 {g -8.8 d -5.6 s -4.0}
+    DC   -1.34    2.08 {}
+}
+
+# CM8, the mirror of M9, has a terminal more
+set own {CM8 {g 64.8 d 66.4 s 68.0}}
+
+# passives by left edge, outwards from the centre one
+set crow {RZA_1 -140.225 CS1_1 -135.52 RS1_1 -120.06 RS2_1 -109.415
+          CCA_1 -98.77 CCB_1 -77.31 CCB_2 -55.85 CCA_2 -34.39}
 set centre CS3_1
 
 # n-row terminals that leave downwards into the lower channel
@@ -103,9 +160,8 @@ set through {CM1:g}
 
 # matching stubs for the cmfb's xa and xb. xb carries the gates of CM2 (vcm) and CM6 (cmo,
 # vdd), xa that of CM1 (vs): xa and xb run the channel's width between the vcm track and a
-# vs track of a set half length, a cmo line under xa and a metal2 plate of xa over the
-# dummy beside each CM4 make up the rest, and CM4 takes a second stub to match CM5 and CM6
-set extra {CM4 {d xa upper}}
+# vs track of a set half length, and a cmo line under xa and a metal2 plate of xa over the
+# dummy beside each CM4 make up the rest
 set reaches {xa 60 xb 60 vs 60}
 set underlay {cmo xa 77}
 set plate 4.5
@@ -124,9 +180,7 @@ set ports {inp inn outp outn vcm cmo cmi pd pd_b clamp vbn vcn vcp vbp vbcm vdd 
 # inn, outn from the top and the filter's two halves leave the cell mirrored
 set jog outn
 
-# track and stub pitch, gap between slots; p-row stubs sit on even columns, n-row ones on odd
 set pitch 0.8
-set gap 0.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout ota]
@@ -236,16 +290,27 @@ foreach {name like} $dummies {
 set dummy 0
 foreach {name model w l shape} $passives {set passive($name) [list $model $w $l $shape]}
 
-proc mirrored {left} {
-    set right [lmap item [lreverse $left] {
-        expr {[dict exists $::swap $item] ? [dict get $::swap $item] : $item}
-    }]
-    return [concat $left $right]
-}
 foreach {a b} $swap {dict set swap $b $a}
 
+# both halves of a row, the right one mirrored: name, centre, width, stubs, flip
+proc halves {left} {
+    set row {}
+    foreach {name x width stubs} $left {lappend row [list $name $x $width $stubs 0]}
+    foreach slot [lreverse $row] {
+        lassign $slot name x width stubs
+        if {[dict exists $::swap $name]} {set name [dict get $::swap $name]}
+        if {[dict exists $::own $name]} {
+            set stubs [dict get $::own $name]
+        } else {
+            set stubs [dict map {term col} $stubs {expr {-$col}}]
+        }
+        lappend row [list $name [expr {-$x}] $width $stubs 1]
+    }
+    return $row
+}
+
 # one slot: its gencell, the diffusion and contact extents, and its stubs
-proc build_slot {item side} {
+proc build_slot {item x width stubs flip side} {
     global dev nets used lower through
     lassign $dev($item) model w l nf units
     if {$units == 0} {
@@ -261,48 +326,21 @@ proc build_slot {item side} {
     set contact [extent $inst polycont]
     lassign [dict get $nets $item] d g s
     set terms {}
-    foreach term {g d s} net [list $g $d $s] {
-        if {$net in {vdd vss} || ($term eq "d" && $d eq $g)} continue
+    set cols {}
+    foreach {term col} $stubs {
         set channels upper
         if {"$item:$term" in $lower} {set channels lower}
         if {"$item:$term" in $through} {set channels {upper lower}}
-        lappend terms [list $term $net $channels]
+        lappend terms [list $term [set $term] $channels]
+        lappend cols $col
     }
-    if {[dict exists $::extra $item]} {lappend terms [dict get $::extra $item]}
-    set down [llength [lsearch -all -index 2 -exact $terms lower]]
-    set width [expr {$x1 - $x0}]
-    set need [expr {[llength $terms] ? 1.6 * max([llength $terms] - $down, $down) + 0.6 : 0}]
     return [dict create name $item side $side insts [list $inst] diff $diff contact $contact \
-                terms $terms devwidth $width width [expr {max($width, $need)}]]
+                terms $terms cols $cols devwidth [expr {$x1 - $x0}] flip $flip \
+                xl [expr {$x - $width / 2.0}] xr [expr {$x + $width / 2.0}]]
 }
 
-# a row placed symmetrically about x = 0, mirror slots made equally wide
-proc place_row {items side} {
-    set slots [lmap item $items {build_slot $item $side}]
-    set n [llength $slots]
-    for {set i 0} {$i < $n / 2} {incr i} {
-        set j [expr {$n - 1 - $i}]
-        set width [expr {max([dict get [lindex $slots $i] width], [dict get [lindex $slots $j] width])}]
-        lset slots $i [dict replace [lindex $slots $i] width $width]
-        lset slots $j [dict replace [lindex $slots $j] width $width]
-    }
-    set total [expr {($n - 1) * $::gap}]
-    foreach slot $slots {set total [expr {$total + [dict get $slot width]}]}
-    set x [expr {-$total / 2.0}]
-    set placed {}
-    foreach slot $slots {
-        dict set slot xl $x
-        set x [expr {$x + [dict get $slot width]}]
-        dict set slot xr $x
-        dict set slot flip [expr {[llength $placed] >= $n / 2}]
-        set x [expr {$x + $::gap}]
-        lappend placed $slot
-    }
-    return $placed
-}
-
-set pslots [place_row [mirrored $prow] p]
-set nslots [place_row [mirrored $nrow] n]
+set pslots [lmap slot [halves $prow] {build_slot {*}$slot p}]
+set nslots [lmap slot [halves $nrow] {build_slot {*}$slot n}]
 
 proc widest {slots} {
     set w 0
@@ -380,62 +418,6 @@ proc settle {slots} {
 }
 set pslots [settle $pslots]
 set nslots [settle $nslots]
-
-# stub columns: the left half spreads its stubs over its slot, the right half mirrors it;
-# stubs into the lower channel alone take the columns between
-proc grid {slot parity} {
-    set grid {}
-    for {set k [expr {int(ceil(([dict get $slot xl] + 0.3 - $parity) / 1.6))}]} \
-        {1.6 * $k + $parity <= [dict get $slot xr] - 0.3} {incr k} {
-        lappend grid [expr {1.6 * $k + $parity}]
-    }
-    return $grid
-}
-
-proc spread {grid count name} {
-    if {[llength $grid] < $count} {error "$name: no room for $count stubs"}
-    set cols {}
-    for {set j 0} {$j < $count} {incr j} {
-        lappend cols [lindex $grid [expr {int(($j + 0.5) * [llength $grid] / $count)}]]
-    }
-    return $cols
-}
-
-proc columns {slots parity} {
-    set n [llength $slots]
-    set result {}
-    for {set i 0} {$i < $n} {incr i} {
-        set slot [lindex $slots $i]
-        set terms [dict get $slot terms]
-        set partner [lindex $result [expr {$n - 1 - $i}]]
-        if {$i >= $n / 2 && [llength [dict get $partner terms]] == [llength $terms]} {
-            set cols [lreverse [lmap c [dict get $partner cols] {expr {-$c}}]]
-            dict set slot terms [lreverse $terms]
-        } else {
-            set down [lsearch -all -index 2 -exact $terms lower]
-            set main [spread [grid $slot $parity] [expr {[llength $terms] - [llength $down]}] [dict get $slot name]]
-            set between [spread [grid $slot [expr {fmod($parity + 0.8, 1.6)}]] [llength $down] [dict get $slot name]]
-            set cols {}
-            for {set j 0} {$j < [llength $terms]} {incr j} {
-                if {$j in $down} {
-                    set between [lassign $between col]
-                } else {
-                    set main [lassign $main col]
-                }
-                lappend cols $col
-            }
-            if {[dict get $slot name] in $::turned && [llength $down] == 0} {
-                dict set slot terms [lreverse $terms]
-            }
-        }
-        dict set slot cols $cols
-        lappend result $slot
-    }
-    return $result
-}
-set turned {M1B M2B M3B M4B M5B M6B M7B}
-set pslots [columns $pslots 0.0]
-set nslots [columns $nslots 0.8]
 
 # one transistor slot: gate bar, drain and source bars, strips into the rails, stubs
 proc wire_slot {slot} {
@@ -519,15 +501,6 @@ proc passive_cell {name} {
     return [list $inst [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
-# the room that a passive takes beside the last one, as its procedure below draws it
-proc footprint {name} {
-    lassign $::passive($name) model w l shape
-    lassign [passive_cell $name] inst width height
-    if {[string match cap* $model]} {return $width}
-    if {$shape == 1} {return [expr {2.4 + $width / 2.0}]}
-    return [expr {1.4 + $width - $w / 2.0}]
-}
-
 # a capacitor: its plate is w + 1.86 wide, the top plate strip over its middle
 # and the bottom plate strip at the far edge; both rise on metal4 to where
 # metal3 clears the capacitor by capm.11
@@ -607,22 +580,21 @@ proc resistor {name xl flip top {clear 0}} {
 }
 
 
-# passives outwards from the centre one, the right half the mirror image of the left
-set pgap 1.6
+# passives, the right half the mirror image of the left
 lassign [passive_cell $centre] inst width height
-set half [expr {$width / 2.0}]
-capacitor $centre -$half 0 [expr {$crow_top - 2.5}]
-set x [expr {$half + $pgap}]
-foreach name [lreverse $crow] {set x [expr {$x + [footprint $name] + $pgap}]}
-set pmax [expr {$x - $pgap}]
-foreach {items x flip} [list $crow -$pmax 0 [lmap name $crow {dict get $swap $name}] $pmax 1] {
-    foreach name $items {
+capacitor $centre [expr {-$width / 2.0}] 0 [expr {$crow_top - 2.5}]
+set pmax [expr {-[lindex $crow 1]}]
+foreach flip {0 1} {
+    foreach {name x} $crow {
+        if {$flip} {
+            set name [dict get $swap $name]
+            set x [expr {-$x}]
+        }
         if {[string match cap* [lindex $passive($name) 0]]} {
             capacitor $name $x $flip [expr {$crow_top - 2.5}]
         } else {
             resistor $name $x $flip [expr {$crow_top - 2.0}]
         }
-        set x [expr {$x + ($flip ? -1 : 1) * ([footprint $name] + $pgap)}]
     }
 }
 
