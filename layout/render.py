@@ -1,4 +1,4 @@
-"""Render the drawn ota to a small PNG for the documentation."""
+"""Render a drawn cell to a small PNG for the documentation."""
 
 import argparse
 import os
