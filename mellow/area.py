@@ -3,9 +3,10 @@
 A MIM capacitor takes its plate with 1 um around it for the plate spacing.
 Transistors (W*L) and res_high_po bodies (width from the device name times L)
 take the ratio of drawn area to device area that the drawn ota with its cmfb
-shows once its capacitors are taken out. The cells that are not drawn (bias,
-rcnet, wake) are estimated that way, and the sequencer adds its routed block
-(--sequencer-area) or else its synthesised cell area.
+shows once its capacitors are taken out. The cells that are not drawn are
+estimated that way, a drawn one (--drawn CELL=AREA) counts its own area, and
+the sequencer adds its routed block (--sequencer-area) or else its synthesised
+cell area.
 """
 
 import argparse
@@ -53,13 +54,24 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/xschem")
     parser.add_argument("--yosys-log", default="build/sequencer/yosys.log")
     parser.add_argument("--sequencer-area", type=float, help="routed sequencer block, um2")
+    parser.add_argument("--drawn", action="append", default=[], metavar="CELL=AREA",
+                        help="a drawn cell other than the ota and its area, um2")
     args = parser.parse_args(argv)
     try:
+        drawn = {}
+        for item in args.drawn:
+            cell, _, area = item.partition("=")
+            if cell not in ("bias", "rcnet", "wake"):
+                raise ValueError(f"--drawn {item}: no such cell")
+            drawn[cell] = float(area)
         folder = Path(args.netlists)
         capacitors, devices = device_area(folder / "ota.spice")
         ratio = (args.ota_area - capacitors) / devices
         others = {}
         for cell in ("bias", "rcnet", "wake"):
+            if cell in drawn:
+                others[cell] = drawn[cell]
+                continue
             capacitors, devices = device_area(folder / f"{cell}.spice")
             others[cell] = capacitors + ratio * devices
         if args.sequencer_area is None:
@@ -72,7 +84,7 @@ def main(argv=None):
     print(f"ota_drawn_um2 = {args.ota_area:.0f}")
     print(f"ota_drawn_to_device_ratio = {ratio:.3f}")
     for cell, area in others.items():
-        print(f"{cell}_estimate_um2 = {area:.0f}")
+        print(f"{cell}_{'drawn' if cell in drawn else 'estimate'}_um2 = {area:.0f}")
     print(f"sequencer_um2 = {sequencer:.0f}")
     total = 2 * args.ota_area + sum(others.values()) + sequencer
     print(f"macro_estimate_um2 = {total:.0f}")
