@@ -161,3 +161,18 @@ ready ahead of the output when ibias arrives late (open)
 
 A weak reset at low supply that left the sequencer in SETTLE
    Once the startup bench ramped the logic drivers with vdd, en reached the sequencer about 0.2 V behind vdd, so en was low against the logic for the first 0.65 us of the ramp and reset the flops at 0.6 to 0.8 V of supply. At ss and -40 C the reset flops cleared there, but the set flops (pd, clamp, rst and state[1]) did not set, so the register left the ramp as 000, which was then SETTLE with SETTLE's outputs. The sequencer ran 28 cycles of SETTLE and raised ready 1.15 us after the ramp, while the bias lines were still charging and the output common mode went to 1.6 V, so the startup measure withheld cm_error_mv (startup bench at ss_n40C_1v62 in the CI run on commit 489d8b2, the only row that failed there). Every flop of the sequencer now resets to 0: OFF is the all-zero code (BIAS 001, CM 011, SETTLE 010, RUN 110), and pd, clamp and rst are kept as their complements pd_b, clamp_b and rst_b. The same ramp then leaves OFF and runs the whole sequence, and ready rises 2.15 us after the ramp with the output valid from 1.82 us (startup bench at ss_n40C_1v62, signoff sim on commit e070fa3).
+
+Matched groups of the first ota layout that were not common-centroid
+   The first drawn ota placed each row by repeating its left half on the right, so the fingers read from its GDS put the centroids of M2A and M2B 20.99 um apart, M7A and M7B 19.57 um and M5A and M5B 4.4 um, and one half of every differential pair ran on metal2 beside single-ended tracks while the other ran on metal4. The extracted wiring capacitance of sp and sn differed by 26.3% and a single coupling of sp and sn by 31.5% (matching bench on commit 55391c2, extracted). Each row is now the mirror image of its left half about the cell's axis, with side A's single devices swapped for side B's, so every group is common-centroid, and the halves of each pair lie side by side on metal2 over one span.
+
+Wiring asymmetry of the redrawn ota
+   In the mirrored drawing the port tracks ran from their stubs to the right edge only, so only right-half stubs crossed them (da and db 3.6% apart), the fold nodes' stubs ran the whole channel beside the nmos row's stubs of other nets (fp and fn 2.8%), and xa and xb differed by 29.2% because xb also carries the gates of CM2 and CM6. Port tracks now run from edge to edge and every other track spans symmetrically about the axis, fp and fn run next to the pmos row, the B unit of each pair takes its stubs in the mirrored order of the A unit, and xa carries matching stubs beside the vcm and vs tracks and over CM4's dummies. A first try that ran xa under other tracks on metal1 was dropped, because metal1 over field adds about 90 aF/um to the substrate (8% on vss). The worst figures are 0.52% and 1.34% (matching bench, extracted).
+
+Summing-node wiring of 150 fF in the first drawn rcnet
+   sum1p ran in two resistor channels, two capacitor channels and down a spine the cell's height, 68 fF of it to vss, 18 fF to sum1n beside it, and 39 fF to o1p, most of which Magic counts from each MIM unit's full-length metal4 contact over the bottom plate, about 5 fF a unit (rcnet_match bench, extracted, against the architecture's budget of 100 fF). C1 now fills the middle rows of the array, so sum1 needs one capacitor channel and its spine stops halfway, vss shields separate the pairs on the edge spines, each string's summing end faces its own spine, and each top contact is cut to 2 um at its strap. The worst node has 89.4 fF.
+
+Shorts and merged devices in the first rcnet LVS
+   With every summing end on one side, the stubs of an upper and a lower string to opposite slots met at one x on metal1 and shorted sum1p to sum1n and sum2p to sum2n, and a taller channel put the o1 tracks on R2's metal2 joins, so LVS saw R2N as one 182.9 um device. The lower row of each pair is now shifted by one strip, and that channel keeps two empty slots.
+
+Coupling asymmetry in the rcnet resistor rows
+   With ABBA in both rows of a pair, the p strings' end strips sat next to the vss dummies and the n strings' next to internal nodes, so sum1p had 2.7 fF more to vss (about 3%). Packing the input channel put inp next to o2n with no counterpart beside inn (12.6%). The rows now run ABBA and BAAB, and the input channel keeps 8 um of empty slots. The packed channel is kept as the planted fault layout_rcnet_packed_channel.
