@@ -154,31 +154,32 @@ set crow {RZA_1 -140.225 CS1_1 -135.52 RS1_1 -120.06 RS2_1 -109.415
           CCA_1 -98.77 CCB_1 -77.31 CCB_2 -55.85 CCA_2 -34.39}
 set centre CS3_1
 
-# n-row terminals that leave downwards into the lower channel
-set lower {CM9:d}
-set through {CM1:g}
-
 # matching stubs for the cmfb's xa and xb. xb carries the gates of CM2 (vcm) and CM6 (cmo,
 # vdd), xa that of CM1 (vs): xa and xb run the channel's width between the vcm track and a
 # vs track of a set half length, and a cmo line under xa and a metal2 plate of xa over the
 # dummy beside each CM4 make up the rest
-set reaches {xa 60 xb 60 vs 60}
+set reaches {xa 51.7 xb 51.7 vs 51.7}
 set underlay {cmo xa 77}
 set plate 4.5
 
-# channel tracks from the top, all on metal2; the halves of a pair lie side by side between
-# vss shields, over the same span, so that each sees its mate and a shield; da and db, each
-# on one side of the axis, share one track with mirrored spans
-set upper_tracks {vbp vcp vss fp fn vss pd_b clamp vcm xa xb vs vss cmo cmi vcn vbn vbcm pd tail
-                  ctail nd vss outp outn vss gp gn vss sp sn vss da/db vss inp inn vss}
-set lower_tracks {vs vss outp outn vss gp gn vss zp zn vss rsa rsb vss}
+# tracks from the top: the channel between the rows on metal2, and a tier of metal4 over
+# each row. The halves of a pair lie side by side over the same span, or nest around
+# another pair (inp sp sn inn), so that each half sees the mirror of what its mate sees;
+# da and db, each on one side of the axis, share one track with mirrored spans
+set upper_tracks {vss fp gp gn fn vss vcm xa xb vs cmo vss}
+set ptier_tracks {vbp vcp pd_b clamp vbcm pd}
+set ntier_tracks {tail ctail nd vcn cmi vbn da/db vss inp sp sn inn vss outp outn vss zp zn vss rsa rsb vss vs}
+set layers {upper m2 ptier m4 ntier m4}
+# vs has a track in the channel, for the cmfb, and one at the bottom of the n tier, for the
+# passives; CM1's gate stub joins the two
+set through {CM1:g}
 set pairs {outp outn gp gn fp fn sp sn xa xb inp inn zp zn rsa rsb}
 
 set ports {inp inn outp outn vcm cmo cmi pd pd_b clamp vbn vcn vcp vbp vbcm vdd vss}
 
-# outn steps down past the input tracks at the right edge, so the signal pins read outp, inp,
-# inn, outn from the top and the filter's two halves leave the cell mirrored
-set jog outn
+# the signal pins leave at the bottom edge over the middle of the sense resistors, in the
+# order outp, inp, inn, outn; metal3 may not pass between the capacitors (capm.11)
+set pins {outp RS1_1 inp RS2_1}
 
 set pitch 0.8
 
@@ -261,10 +262,23 @@ proc up_to_m3 {layer x y dir} {
 }
 
 
+# the channel that holds a net's track, the devices' first choice first
+set order {upper ntier ptier}
+proc home {net} {
+    if {$net eq "vss"} {return band}
+    foreach channel $::order {
+        foreach entry [set ::${channel}_tracks] {
+            if {$net in [split $entry /]} {return $channel}
+        }
+    }
+    error "$net has no track"
+}
+
 # a metal3 stub from y to a channel track, noted for the track and the clash check
 set stubs {}
 set taps {}
-proc stub {x y net channels} {
+proc stub {x y net {channels {}}} {
+    if {$channels eq ""} {set channels [home $net]}
     set ys [list $y]
     foreach channel $channels {
         lappend ys $::track($channel,$net)
@@ -272,6 +286,11 @@ proc stub {x y net channels} {
     }
     set lo [tcl::mathfunc::min {*}$ys]
     set hi [tcl::mathfunc::max {*}$ys]
+    if {$hi - $lo < 0.4} {
+        set middle [expr {($lo + $hi) / 2.0}]
+        set lo [expr {$middle - 0.2}]
+        set hi [expr {$middle + 0.2}]
+    }
     rect m3 [expr {$x - 0.2}] [expr {$lo - 0.2}] [expr {$x + 0.2}] [expr {$hi + 0.2}]
     lappend ::stubs [list $x $lo $hi $net]
 }
@@ -311,7 +330,7 @@ proc halves {left} {
 
 # one slot: its gencell, the diffusion and contact extents, and its stubs
 proc build_slot {item x width stubs flip side} {
-    global dev nets used lower through
+    global dev nets used through
     lassign $dev($item) model w l nf units
     if {$units == 0} {
         set inst dummy_[incr ::dummy]
@@ -328,9 +347,8 @@ proc build_slot {item x width stubs flip side} {
     set terms {}
     set cols {}
     foreach {term col} $stubs {
-        set channels upper
-        if {"$item:$term" in $lower} {set channels lower}
-        if {"$item:$term" in $through} {set channels {upper lower}}
+        set channels [home [set $term]]
+        if {"$item:$term" in $through} {set channels {upper ntier}}
         lappend terms [list $term [set $term] $channels]
         lappend cols $col
     }
@@ -348,26 +366,31 @@ proc widest {slots} {
     return $w
 }
 
-# vertical plan: p diffusion bottoms at 0, then the upper channel, the n row with its
-# diffusion tops aligned, the vss band, the lower channel and the passives
+# vertical plan: p diffusion bottoms at 0, then the channel, the n row with its diffusion
+# tops aligned, the vss band and the passives. The p tier starts above the drain and source
+# bars, and the n tier runs down from the top of the n ring.
 set pring_top [expr {[widest $pslots] + 1.2}]
 set pring_bot -2.4
 set upper_top [expr {$pring_bot - 1.2}]
 set nring_top [expr {$upper_top - $pitch * ([llength $upper_tracks] - 1) - 1.2}]
 set ndt [expr {$nring_top - 2.4}]
 set nring_bot [expr {$ndt - [widest $nslots] - 1.2}]
-set lower_top [expr {$nring_bot - 3.6}]
-set crow_top [expr {$lower_top - $pitch * ([llength $lower_tracks] - 1) - 1.4}]
+set ptier_top [expr {2.4 + $pitch * ([llength $ptier_tracks] - 1)}]
+set ntier_top [expr {$nring_top - 0.4}]
+set crow_top [expr {$nring_bot - 2.2}]
+if {$ntier_top - $pitch * ([llength $ntier_tracks] - 1) < $nring_bot + 1.2} {error "the n tier does not fit over the n row"}
+if {$ptier_top > $pring_top - 1.0} {error "the p tier does not fit under the vdd band"}
 set shields {}
-foreach {channel entries} [list upper $upper_tracks lower $lower_tracks] {
+foreach {channel entries} [list upper $upper_tracks ptier $ptier_tracks ntier $ntier_tracks] {
     set i 0
     foreach net $entries {
         set y [expr {[set ${channel}_top] - $i * $pitch}]
-        if {$net eq "vss"} {lappend shields $y}
+        if {$net eq "vss"} {lappend shields [list $channel $y]}
         foreach name [split $net /] {set track($channel,$name) $y}
         incr i
     }
 }
+set track(band,vss) [expr {$nring_bot - 1.0}]
 
 # gencells into their slots; strips, fingers and the gate contact row from the extents
 proc settle {slots} {
@@ -521,7 +544,7 @@ proc capacitor {name xl flip top} {
         foreach net [list $top_net $bottom_net] dx [list [expr {$left + 0.2 + $w / 2.0}] [expr {$left + $plate - 0.26}]] {
             set x [expr {$flip ? $x1 - $dx : $x0 + $dx}]
             rect m4 [expr {$x - 0.24}] [expr {$plate_top - 1.0}] [expr {$x + 0.24}] [expr {$y + 0.2}]
-            stub $x [up_to_m3 m4 $x $y 1] $net lower
+            stub $x [up_to_m3 m4 $x $y 1] $net
         }
     }
     return [expr {$flip ? $x0 : $x1}]
@@ -537,6 +560,7 @@ proc resistor {name xl flip top {clear 0}} {
     set length [expr {$l / $segments}]
     lassign [passive_cell $name] inst width height
     set xc [expr {$xl + $s * (0.8 + max($width, 0.6) / 2.0)}]
+    set ::middle($name) $xc
     place $inst [expr {$xc - $width / 2.0}] [expr {$top - $height}]
     lassign [bounds $inst] x0 y0 x1 y1
     set step [expr {$segments > 1 ? ($width - $w) / ($segments - 1) : 0}]
@@ -551,12 +575,12 @@ proc resistor {name xl flip top {clear 0}} {
     set head_bottom [expr {$yc - $length / 2.0 - 1.0}]
     set first_x [lindex $xs 0]
     if {$segments == 1} {
-        stub $first_x [up_to_m3 m1 $first_x $head_top 1] $first lower
+        stub $first_x [up_to_m3 m1 $first_x $head_top 1] $first
         set x [expr {$first_x + $s * 1.0}]
         via1 $first_x $head_bottom
         rect m2 [expr {$first_x - 0.2 * $s}] [expr {$head_bottom - 0.2}] [expr {$x + 0.2 * $s}] [expr {$head_bottom + 0.2}]
         via2 $x $head_bottom
-        stub $x $head_bottom $second lower
+        stub $x $head_bottom $second
         return [expr {$x + $s * 0.6}]
     }
     if {$segments % 2} {error "$name: an odd count of segments ends at the bottom"}
@@ -568,19 +592,20 @@ proc resistor {name xl flip top {clear 0}} {
     foreach x [list $first_x [lindex $xs end]] net [list $first $second] {
         set out [expr {$x > $xc ? max($x, $xc + $clear) : min($x, $xc - $clear)}]
         if {$out == $x} {
-            stub $x [up_to_m3 m1 $x $head_top 1] $net lower
+            stub $x [up_to_m3 m1 $x $head_top 1] $net
             continue
         }
         via1 $x $head_top
         rect m2 [expr {min($x, $out) - 0.2}] [expr {$head_top - 0.2}] [expr {max($x, $out) + 0.2}] [expr {$head_top + 0.2}]
         via2 $out $head_top
-        stub $out $head_top $net lower
+        stub $out $head_top $net
     }
     return [expr {$out + $s * 0.6}]
 }
 
 
-# passives, the right half the mirror image of the left
+# passives, the right half the mirror image of the left, on the n tier where they can
+set order {ntier upper ptier}
 lassign [passive_cell $centre] inst width height
 capacitor $centre [expr {-$width / 2.0}] 0 [expr {$crow_top - 2.5}]
 set pmax [expr {-[lindex $crow 1]}]
@@ -598,30 +623,27 @@ foreach flip {0 1} {
     }
 }
 
-# the outputs and driver gates go down to the lower channel beside the rows at the left end,
-# each pair between vss columns as in the channels
 set xmax 0
 foreach slot [concat $pslots $nslots] {set xmax [expr {max($xmax, [dict get $slot xr])}]}
 set reach [expr {max($xmax, $pmax)}]
-set columns {}
-foreach net {vss gn gp vss outn outp vss} {
-    set x [expr {-$reach - 0.8 * ([llength $columns] + 1)}]
-    if {$net eq "vss"} {
-        lappend columns $x
-    } else {
-        lappend columns {}
-        stub $x $track(upper,$net) $net {upper lower}
-    }
-}
-set columns [lsearch -all -inline -not -exact $columns {}]
-lappend columns [expr {$reach + 0.8}]
-set side [expr {$reach + 0.8 * 7}]
-set left [expr {-$side - 1.2}]
+set columns [list [expr {-$reach - 0.8}] [expr {$reach + 0.8}]]
+set left [expr {-$reach - 2.4}]
 set right [expr {$reach + 2.4}]
 
 # pins end on the cell's outline, just outside the wells
 set edge_left [expr {$left - 0.4}]
 set edge_right [expr {$right + 0.4}]
+set edge_bottom [expr {$crow_top - 2.5 - $height}]
+
+# signal pins down to the bottom edge, the right half mirrored
+foreach {net resistor} $pins {
+    set x $middle($resistor)
+    foreach name [list $net [dict get {outp outn inp inn} $net]] at [list $x [expr {-$x}]] {
+        stub $at $edge_bottom $name
+        box values [u [expr {$at - 0.2}]] [u $edge_bottom] [u [expr {$at + 0.2}]] [u [expr {$edge_bottom + 0.2}]]
+        label $name c m3
+    }
+}
 
 # nwell with its tap ring, and the substrate ring
 box values [u $left] [u $pring_bot] [u $right] [u $pring_top]
@@ -665,10 +687,12 @@ for {set x [expr {$left + 1.5}]} {$x < $right - 1.5} {set x [expr {$x + 0.1}]} {
 }
 
 # tracks span their stubs symmetrically about the axis, the halves of a pair over the span of
-# both, and a shared track takes mirrored spans. A port runs from edge to edge, so that the
-# right half sees no more of it than the left, and is labelled at the right edge.
+# both, and a shared track takes mirrored spans. A bias or control port runs from edge to
+# edge, so that the right half sees no more of it than the left, and is labelled at the
+# right edge.
 proc tracks {channel entries} {
-    global taps track ports pairs reaches edge_left edge_right right labelled jog upper_top pitch upper_tracks
+    global taps track ports pairs pins reaches edge_left edge_right layers
+    set layer [dict get $layers $channel]
     set xs [dict create]
     foreach tap $taps {
         lassign $tap ch net x
@@ -698,36 +722,22 @@ proc tracks {channel entries} {
         set spans [list $net $lo $hi]
         if {$mirror ne ""} {lappend spans $mirror [expr {-$hi}] [expr {-$lo}]}
         foreach {name lo hi} $spans {
-            set port [expr {$name in $ports && $channel eq "upper"}]
+            set port [expr {$name in $ports && $name ni {inp inn outp outn}}]
             if {$port} {
                 set lo $edge_left
                 set hi $edge_right
             }
-            if {$port && $name eq $jog} {
-                set hi [expr {$right - 0.6}]
-                set x [expr {$right - 0.8}]
-                set y2 [expr {$upper_top - $pitch * [llength $upper_tracks]}]
-                rect m3 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                via2 $x $y
-                via2 $x $y2
-                rect m2 [expr {$x - 0.2}] [expr {$y2 - 0.2}] $edge_right [expr {$y2 + 0.2}]
-                box values [u [expr {$edge_right - 0.2}]] [u [expr {$y2 - 0.1}]] [u $edge_right] [u [expr {$y2 + 0.1}]]
-                label $name c m2
-                set labelled($name) 1
+            rect $layer $lo [expr {$y - 0.2}] $hi [expr {$y + 0.2}]
+            foreach x [dict get $xs $name] {
+                if {$layer eq "m2"} {via2 $x $y} else {via3 $x $y}
             }
-            rect m2 $lo [expr {$y - 0.2}] $hi [expr {$y + 0.2}]
-            foreach x [dict get $xs $name] {via2 $x $y}
-            if {![info exists labelled($name)]} {
-                set labelled($name) 1
-                set x [expr {$port ? $edge_right - 0.2 : $lo + 0.1}]
-                box values [u $x] [u [expr {$y - 0.1}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.1}]]
-                label $name c m2
-            }
+            set x [expr {$port ? $edge_right - 0.2 : $lo + 0.1}]
+            box values [u $x] [u [expr {$y - 0.1}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.1}]]
+            label $name c $layer
         }
     }
 }
-tracks upper $upper_tracks
-tracks lower $lower_tracks
+foreach channel {upper ptier ntier} {tracks $channel [set ${channel}_tracks]}
 
 # an underlay hangs from a metal1 riser between the stub columns at the axis
 foreach {net other length} $underlay {
@@ -751,34 +761,46 @@ foreach slots [list $pslots [lreverse $pslots]] dir {1 -1} {
     }
 }
 
-# the shields span the channel and join the vss band and the vss columns at both ends
-foreach y $shields {
-    rect m2 [expr {-$side - 0.3}] [expr {$y - 0.2}] [expr {$reach + 1.1}] [expr {$y + 0.2}]
+# the shields span the cell and join vss columns at both ends that drop into the vss band,
+# metal3 for the channel's and metal4 for the n tier's
+set tops {}
+foreach shield $shields {
+    lassign $shield channel y
+    rect [dict get $layers $channel] [expr {-$reach - 1.1}] [expr {$y - 0.2}] [expr {$reach + 1.1}] [expr {$y + 0.2}]
+    if {$channel eq "upper"} {foreach x $columns {via2 $x $y}}
+    dict lappend tops $channel $y
+}
+foreach x $columns {
+    set top [tcl::mathfunc::max {*}[dict get $tops upper]]
+    rect m3 [expr {$x - 0.2}] [expr {$track(band,vss) - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
+    via2 $x $track(band,vss)
+    set top [tcl::mathfunc::max {*}[dict get $tops ntier]]
+    rect m4 [expr {$x - 0.2}] $track(band,vss) [expr {$x + 0.2}] [expr {$top + 0.2}]
 }
 foreach tap $taps {
     lassign $tap channel net x
-    if {$net eq "vss"} {via2 $x $track(lower,vss)}
-}
-foreach x $columns {
-    rect m3 [expr {$x - 0.2}] [expr {[lindex $shields end] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $shields 0] + 0.2}]
-    foreach y $shields {via2 $x $y}
-    via2 $x [expr {$nring_bot - 1.0}]
+    if {$channel eq "band"} {
+        via2 $x $track(band,vss)
+        via3 $x $track(band,vss)
+    }
 }
 
 # stubs of different nets must keep apart; those of one net that end side by side closer
 # than the metal3 spacing are joined where they meet
 set n [llength $stubs]
+set clashes {}
 for {set i 0} {$i < $n} {incr i} {
     lassign [lindex $stubs $i] xa a0 a1 na
     for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
         lassign [lindex $stubs $j] xb b0 b1 nb
         if {abs($xa - $xb) >= 0.7 || $a0 >= $b1 + 0.7 || $b0 >= $a1 + 0.7} continue
-        if {$na ne $nb} {error "stubs of $na and $nb clash at x = $xa: [lindex $stubs $i] [lindex $stubs $j]"}
+        if {$na ne $nb} {lappend clashes "$na and $nb at x = $xa: [lindex $stubs $i] [lindex $stubs $j]"; continue}
         set lo [expr {max($a0, $b0) - 0.2}]
         set hi [expr {min($a1, $b1) + 0.2}]
         if {$hi > $lo} {rect m3 $xa $lo $xb $hi}
     }
 }
+if {[llength $clashes]} {error "stubs clash:\n[join $clashes \n]"}
 
 select top cell
 save ota
