@@ -164,8 +164,10 @@ set plate 4.5
 
 # tracks from the top: the channel between the rows on metal2, and a tier of metal4 over
 # each row. The halves of a pair lie side by side over the same span, or nest around
-# another pair (inp sp sn inn), so that each half sees the mirror of what its mate sees;
-# da and db, each on one side of the axis, share one track with mirrored spans
+# another pair (fp gp gn fn), so that each half sees the mirror of what its mate sees;
+# da and db, each on one side of the axis, share one track with mirrored spans.
+# The n row's bias nets stay in the n tier: a stub that crossed the channel upwards would
+# run beside a pair's stub from the p row on one side of the pair only.
 set upper_tracks {vss fp gp gn fn vss vcm xa xb vs cmo vss}
 set ptier_tracks {vbp vcp pd_b clamp vbcm pd}
 set ntier_tracks {tail ctail nd vcn cmi vbn da/db vss inp sp sn inn vss outp outn vss zp zn vss rsa rsb vss vs}
@@ -262,7 +264,7 @@ proc up_to_m3 {layer x y dir} {
 }
 
 
-# the channel that holds a net's track, the devices' first choice first
+# the channel that holds a net's track, the devices' first choice first; vss goes to its band
 set order {upper ntier ptier}
 proc home {net} {
     if {$net eq "vss"} {return band}
@@ -286,6 +288,7 @@ proc stub {x y net {channels {}}} {
     }
     set lo [tcl::mathfunc::min {*}$ys]
     set hi [tcl::mathfunc::max {*}$ys]
+    # a stub that ends beside its start still needs the metal3 minimum area
     if {$hi - $lo < 0.4} {
         set middle [expr {($lo + $hi) / 2.0}]
         set lo [expr {$middle - 0.2}]
@@ -691,7 +694,7 @@ for {set x [expr {$left + 1.5}]} {$x < $right - 1.5} {set x [expr {$x + 0.1}]} {
 # edge, so that the right half sees no more of it than the left, and is labelled at the
 # right edge.
 proc tracks {channel entries} {
-    global taps track ports pairs pins reaches edge_left edge_right layers
+    global taps track ports pairs reaches edge_left edge_right layers
     set layer [dict get $layers $channel]
     set xs [dict create]
     foreach tap $taps {
