@@ -4,11 +4,29 @@ Layout
 The ota
 -------
 
-The ota is drawn by ``layout/ota.tcl`` in three rows that are mirrored about its vertical axis (x = 0): the pmos row at the top, the nmos row below the upper routing channel, and the passives under the lower routing channel. Each row is given as a table of its left half, with the centre and width of every slot and the stub column of every terminal. The right half is the mirror image of the left, with the single devices of side A swapped for those of side B (MDA1 and MDB1, M8A and M8B, RZA and RZB and so on), so every matched group is common-centroid about the axis. M1, M2, M3, M4, M5, M6 and M7 run A B | B A, and CM1 and CM2, CM4, CM5 and CM6 lie side by side on each side of the axis in the same way. Every group has a dummy of one finger of its unit at both ends, with every terminal on the well's supply.
+The ota is drawn by ``layout/ota.tcl`` in three rows that are mirrored about its vertical axis (x = 0): the pmos row at the top, the nmos row below a routing channel, and the passives under the vss band. Each row is given as a table of its left half, with the centre and width of every slot and the stub column of every terminal. The right half is the mirror image of the left, with the single devices of side A swapped for those of side B (MDA1 and MDB1, M8A and M8B, RZA and RZB and so on), so every matched group is common-centroid about the axis. M1, M2, M3, M4, M5, M6 and M7 run A B | B A, and CM1 and CM2, CM4, CM5 and CM6 lie side by side on each side of the axis in the same way. Every group has a dummy of one finger of its unit at both ends, with every terminal on the well's supply.
 
-Stubs are metal3 and run on a 1.6 um grid, the pmos row's on even multiples of 0.8 um and the nmos row's on odd ones. The B unit of a pair takes its stubs in the mirrored order of the A unit, so both halves of a pair have like neighbours. Channel tracks are metal2, 0.4 um wide at a 0.8 um pitch. The two halves of a differential pair lie side by side between vss shields over one span, every other track spans symmetrically about the axis, and every port track runs from edge to edge. The fold nodes fp and fn run next to the pmos row, where two of their three stubs on each side start.
+Stubs are metal3 and run on a 1.6 um grid, the pmos row's on even multiples of 0.8 um and the nmos row's on odd ones. The B unit of a pair takes its stubs in the mirrored order of the A unit, so both halves of a pair have like neighbours. Tracks are 0.4 um wide at a 0.8 um pitch and lie on three levels, each net on one of them:
 
-xb carries the gates of CM2 (vcm) and CM6 (cmo, vdd), and xa only that of CM1 (vs). Matching stubs give xa the same coupling: xa and xb run 120 um beside the vcm track on one side and a vs track on the other, a cmo line of 77 um lies under xa on metal1, a metal2 plate of xa covers the dummy beside each CM4 and CM4 has a second stub on its drain.
+.. list-table:: Track levels
+   :header-rows: 1
+
+   * - Level
+     - Metal
+     - Tracks from the top
+   * - channel between the rows
+     - metal2
+     - vss, fp, gp, gn, fn, vss, vcm, xa, xb, vs, cmo, vss
+   * - p tier, over the pmos row
+     - metal4
+     - vbp, vcp, pd_b, clamp, vbcm, pd
+   * - n tier, over the nmos row
+     - metal4
+     - tail, ctail, nd, vcn, cmi, vbn, da/db, vss, inp, sp, sn, inn, vss, outp, outn, vss, zp, zn, vss, rsa, rsb, vss, vs
+
+The two halves of a differential pair lie side by side between vss shields over one span, or nest around another pair (fp gp gn fn, inp sp sn inn), so each half sees the mirror image of what its mate sees. da and db share one track with mirrored spans. Every other track spans symmetrically about the axis, and every bias and control port runs from edge to edge. The tiers start above the drain and source bars of the pmos row and below the top of the nmos ring, clear of the supply bands. The nmos row's bias nets are in the n tier. A stub that crossed the channel up to the p tier would run beside a pair's stub from the pmos row on one side of the pair only, which costs about 4 % of coupling symmetry (gp and gn to cmi and vbn). vs has a track in the channel for the cmfb and one at the bottom of the n tier for the passives, joined by CM1's gate stub. The passives reach their tracks through the vss band, and the shields join metal3 and metal4 columns at both ends that drop into the band.
+
+xb carries the gates of CM2 (vcm) and CM6 (cmo, vdd), and xa only that of CM1 (vs). Matching stubs give xa the same coupling: xa and xb run 103.4 um beside the vcm track on one side and a vs track on the other, a cmo line of 77 um lies under xa on metal1, a metal2 plate of xa covers the dummy beside each CM4 and CM4 has a second stub on its drain.
 
 .. list-table:: Matching of the drawn ota (``signoff sim signoff/ota.toml matching``, extracted)
    :header-rows: 1
@@ -23,19 +41,19 @@ xb carries the gates of CM2 (vcm) and CM6 (cmo, vdd), and xa only that of CM1 (v
      - every group
    * - cap_asymmetry
      - 2 %
-     - 0.52 %
-     - fp and fn
+     - 1.26 %
+     - sp and sn
    * - coupling_asymmetry
      - 2 %
-     - 1.34 %
-     - gp and gn to cmi and vbn
+     - 0.87 %
+     - sp and sn to cmi
 
-The cell measures 290.5 um by 117.2 um (34,041 um2). The pmos and nmos rows are 262 um and 266 um long and the passives 280 um, which set the width.
+The cell measures 286.05 um by 84.00 um (24,028 um2), so it fits a side column of the macro turned by 90 degrees. The pmos and nmos rows are 262 um and 266 um long and the passives 280 um, which set the length. The height is the pmos row with its band (24.3 um), the channel of 12 tracks, the nmos row with its band and the 26 um of CS3.
 
 Supply
 ~~~~~~
 
-vdd and vss each run as a 3 um band along the outer edge of their row's guard ring, from the left edge to the right edge, with a pin at both ends. The vdd band is metal2, metal3 and metal4 stacked with continuous via2 and via3. The vss band is metal2 and metal4, tied by 69 metal3 straps with via2 and via3 where no stub crosses. Each source strip reaches the ring's metal1 and a continuous via1 row, so each unit draws its current where it stands. The sheet resistances are the kit's typical values from ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech``.
+vdd and vss each run as a 3 um band along the outer edge of their row's guard ring, from the left edge to the right edge, with a pin at both ends. The vdd band is metal2, metal3 and metal4 stacked with continuous via2 and via3. The vss band is metal2 and metal4, tied by 74 metal3 straps with via2 and via3 where no stub crosses. Each source strip reaches the ring's metal1 and a continuous via1 row, so each unit draws its current where it stands. The sheet resistances are the kit's typical values from ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech``.
 
 .. list-table:: Sheet resistance (typical)
    :header-rows: 1
@@ -51,7 +69,7 @@ vdd and vss each run as a 3 um band along the outer edge of their row's guard ri
    * - metal4
      - 47
 
-This gives 6.59 mOhm/um for the vdd band and 11.4 mOhm/um for the vss band (41.7 mOhm/um for its metal2 alone). The drop was computed for a line fed at both edges at 0 V, each unit drawing half its device's current at the centre of its slot. The currents are those of the sizing table (``sizing/ota.py``), 660 uA from vdd and 659 uA into vss. M1's sources meet on the tail track and CM1's and CM2's on the ctail track, both metal2 0.4 um wide (0.31 Ohm/um), so their drop is that of the track between the two halves' stubs.
+This gives 6.59 mOhm/um for the vdd band and 11.4 mOhm/um for the vss band (41.7 mOhm/um for its metal2 alone). The drop was computed for a line fed at both edges at 0 V, each unit drawing half its device's current at the centre of its slot. The currents are those of the sizing table (``sizing/ota.py``), 660 uA from vdd and 659 uA into vss. M1's sources meet on the tail track and CM1's and CM2's on the ctail track, both metal4 0.4 um wide (0.12 Ohm/um), so their drop is that of the track between the two halves' stubs.
 
 .. list-table:: Drop between the halves of each matched group
    :header-rows: 1
@@ -66,79 +84,80 @@ This gives 6.59 mOhm/um for the vdd band and 11.4 mOhm/um for the vss band (41.7
      - vdd
      - 89.5
      - ±53.9, ±33.0
-     - 0.134, 0.148
+     - 0.129, 0.143
      - 0.014
    * - M7A, M7B
      - vdd
      - 181
      - ±118.0, ±98.4
-     - 0.059, 0.090
+     - 0.055, 0.085
      - 0.031
    * - CM4, CM5, CM6
      - vdd
      - 39.5
      - ±12.7, ±9.0, ±5.2
-     - 0.156, 0.157, 0.157
+     - 0.151, 0.152, 0.153
      - 0.001
    * - M5A, M5B
      - vss
      - 59.3
      - ±84.7, ±80.3
-     - 0.172, 0.178
+     - 0.164, 0.170
      - 0.006 (0.022 on metal2 alone)
    * - M6A, M6B
      - vss
      - 181
      - ±113.6, ±109.2
-     - 0.119, 0.131
+     - 0.111, 0.123
      - 0.012 (0.044 on metal2 alone)
    * - M1A, M1B
      - tail track
      - 30
      - stubs ±39.2, ±36.0
      - 
-     - 0.015
+     - 0.006
    * - CM1, CM2
      - ctail track
      - 39.5
      - stubs ±12.0, ±4.0
      - 
-     - 0.049
+     - 0.019
 
 Every group stays under the 0.25 mV budget without a strap mesh, because the bands are 3 um wide on two or three metals. The mirrored single devices (MDA and MDB, M8A and M8B, the resistors and CS1 and CS2) carry no supply current in operation, so they see no drop between halves. A difference between the potentials at the two edges only tilts the bands linearly, which the common centroid of every group cancels.
 
 Pins
 ~~~~
 
-Every pin is a metal2 label on the cell's outline. The cell's origin is on the axis, and its outline runs from x = -147.43 um to 143.03 um and from y = -95.30 um to 21.90 um. The right edge faces rcnet in the macro, and the signal pins read outp, inp, inn, outn from the top, so the two halves of the filter leave the cell mirrored. outn steps down past the input tracks on metal3 at the right edge to reach its place.
+The cell's origin is on the axis, and its outline runs from x = -143.03 um to 143.03 um and from y = -62.10 um to 21.90 um. In the macro the cell is turned by 90 degrees with its bottom edge facing rcnet. The signal pins are metal3 risers that leave the n tier over the middle of the sense resistors and end on the bottom edge, and read outp, inp, inn, outn from the left, so the two halves of the filter leave the cell mirrored. Metal3 cannot pass between the Miller capacitors, which sit 1.6 um apart, because capm.11 keeps unrelated metal3 1.34 um from a capacitor. The bias and control pins end on the right edge on the metal of their track, and vdd and vss are metal2 labels at both ends of their bands.
 
 .. list-table:: Pins
    :header-rows: 1
 
    * - Pin
      - Edge
-     - y (um)
+     - Metal
+     - Position (um)
+   * - outp, inp, inn, outn
+     - bottom
+     - metal3
+     - x = -115.35, -104.71, 104.71, 115.35
    * - vdd
      - left and right
-     - 21.60
-   * - vbp, vcp
+     - metal2
+     - y = 21.60
+   * - vbp, vcp, pd_b, clamp, vbcm, pd
      - right
-     - -3.60, -4.40
-   * - pd_b, clamp, vcm
+     - metal4
+     - y = 6.40 to 2.40, 0.80 apart
+   * - vcm, cmo
      - right
-     - -8.40, -9.20, -10.00
-   * - cmo, cmi, vcn, vbn, vbcm, pd
+     - metal2
+     - y = -8.40, -11.60
+   * - vcn, cmi, vbn
      - right
-     - -14.00 to -18.00, 0.80 apart
-   * - outp
-     - right
-     - -22.00
-   * - inp, inn
-     - right
-     - -30.80, -31.60
-   * - outn
-     - right
-     - -33.20
+     - metal4
+     - y = -16.40, -17.20, -18.00
    * - vss
      - left and right
-     - -55.20
+     - metal2
+     - y = -35.20

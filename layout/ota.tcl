@@ -642,7 +642,7 @@ set edge_bottom [expr {$crow_top - 2.5 - $height}]
 foreach {net resistor} $pins {
     set x $middle($resistor)
     foreach name [list $net [dict get {outp outn inp inn} $net]] at [list $x [expr {-$x}]] {
-        stub $at $edge_bottom $name
+        stub $at [expr {$edge_bottom + 0.2}] $name
         box values [u [expr {$at - 0.2}]] [u $edge_bottom] [u [expr {$at + 0.2}]] [u [expr {$edge_bottom + 0.2}]]
         label $name c m3
     }
@@ -734,6 +734,7 @@ proc tracks {channel entries} {
             foreach x [dict get $xs $name] {
                 if {$layer eq "m2"} {via2 $x $y} else {via3 $x $y}
             }
+            if {$name in {inp inn outp outn}} continue
             set x [expr {$port ? $edge_right - 0.2 : $lo + 0.1}]
             box values [u $x] [u [expr {$y - 0.1}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.1}]]
             label $name c $layer
