@@ -23,11 +23,20 @@ set rows {
 }
 set row_strips 119
 
-# R2: wide strips from left to right and the net at the top of each; each half is joined at the bottom
-set r2 {w 5.73 l 91.45}
-set r2_strips {dummy R2P_1 R2N_1 R2N_2 R2P_2 dummy}
-set r2_tops {R2P_1 o1p R2N_1 o1n R2N_2 sum1n R2P_2 sum1p}
-set r2_joins {R2P_1 R2P_2 R2N_1 R2N_2}
+# R2: two tiers of wide strips from left to right, dummies at both ends of each; each half is a
+# series of six strips that runs along the top tier and back along the bottom one, given by tier
+# and slot from its o1 end, so that its sum1 end is at the bottom
+set r2 {w 5.73 l 29.68}
+set r2_tiers {
+    {dummy R2P R2N R2P R2N R2P R2N dummy}
+    {dummy R2N R2P R2N R2P R2N R2P dummy}
+}
+set r2_chains {
+    R2P {o1p sum1p} {{0 1} {0 3} {0 5} {1 6} {1 4} {1 2}}
+    R2N {o1n sum1n} {{0 6} {0 4} {0 2} {1 1} {1 3} {1 5}}
+}
+set r2_gap 1.5
+set r2_row 3
 
 # capacitor unit side in um, and nets of the top and bottom plate
 set capacitors {
@@ -58,14 +67,14 @@ set contact_length 2.0
 # channels, so that each lies next to a row once
 set res_channels {
     {- inn inp -}
-    {sum1p - sum1n}
-    {inn inp - - - - - o2n o2p}
-    {sum1n - sum1p}
-    {o2n o2p - - o1p o1n}
-    {sum2p - sum2n}
-    {o1p o1n}
+    {sum1p - - - sum1n}
+    {o2n inn inp o2p}
+    {sum1n - - - sum1p}
+    {o2n o2p - - - - - o1p o1n - -}
+    {sum2p - - - sum2n}
+    {o1p sum1p - sum1n o1n}
 }
-set r2_channel {o1p sum1p sum1n o1n}
+set r2_channel {o1p o1n}
 set cap_channels {
     A {sum2p o2p o2n sum2n}
     M {sum1p o1p o1n sum1n}
@@ -83,12 +92,14 @@ set partner {inp inn sum1p sum1n sum2p sum2n o1p o1n o2p o2n}
 # pitches and clearances in um
 set strip_pitch 1.17
 set r2_pitch 6.21
-set res_pitch 1.6
+set res_pitch 0.8
 set cap_pitch 1.6
 set spine_pitch 2.0
 set cap_gap 1.2
-set channel_clear 1.0
+set channel_clear 0.6
 set cap_clear 1.2
+# the sum1 spines run beside the ring's left side, so it keeps further from the shield there
+array set ring_gap {left 2.0 right 2.0}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout rcnet]
@@ -199,6 +210,19 @@ proc put {def name x y {turn 0}} {
 # a tap on a channel track, drawn once every tap is known
 proc tap {channel net x} {
     lappend ::taps($channel,$net) $x
+    return [slot_y $channel $net $x]
+}
+
+proc partner {net} {
+    set k [lsearch $::partner $net]
+    return [lindex $::partner [expr {$k % 2 ? $k - 1 : $k + 1}]]
+}
+
+# a twisted pair's halves swap tracks at x
+proc slot_y {channel net x} {
+    if {[info exists ::twist($channel,$net)] && $x > $::twist($channel,$net)} {
+        return $::track($channel,[partner $net])
+    }
     return $::track($channel,$net)
 }
 
@@ -220,39 +244,52 @@ foreach {name side nets} $capacitors {
 # head pads of the unit strip and of the R2 strip, from the strip centre
 set head_in 1.705
 set head_out 3.81
-set r2_head_in 45.7
-set r2_head_out 47.745
+set r2_head_in [expr {[dict get $r2 l] / 2.0 - 0.025}]
+set r2_head_out [expr {[dict get $r2 l] / 2.0 + 2.02}]
 
-# vertical plan from y = 0 down: channel, row, channel, ... then the pin band and the capacitors
+# vertical plan from y = 0 down: channel, row, channel, ... then the pin band and the capacitors.
+# R2's middle heads lie level with a row, where no track crosses them, and the last channel runs
+# under both R2 and the rows
 set y 0.0
-for {set i 0} {$i < [llength $res_channels]} {incr i} {
+set last_channel [expr {[llength $res_channels] - 1}]
+for {set i 0} {$i <= $last_channel} {incr i} {
+    if {$i == $last_channel} {set y [expr {min($y, $r2_bottom)}]}
     set k 0
     foreach net [lindex $res_channels $i] {
         set track($i,$net) [expr {$y - $channel_clear - 0.2 - $k * $res_pitch}]
         incr k
     }
     if {$i == 0} {
-        foreach net $r2_channel k {0 1 2 3} {set track(r2,$net) [expr {$y - $channel_clear - 0.2 - $k * $res_pitch}]}
+        foreach net $r2_channel j {0 1} {set track(r2,$net) [expr {$y - $channel_clear - 0.2 - $j * $res_pitch}]}
     }
     set y [expr {$y - 2 * $channel_clear - 0.4 - ($k - 1) * $res_pitch}]
     if {$i < [llength $rows] / 2} {
         set row_centre($i) [expr {$y - $head_out}]
+        if {$i == $r2_row} {
+            set r2_centre(0) [expr {$y + $r2_head_in}]
+            set r2_centre(1) [expr {$r2_centre(0) - 2 * $r2_head_out - $r2_gap}]
+            set r2_bottom [expr {$r2_centre(1) - $r2_head_out}]
+            if {$r2_centre(0) + $r2_head_out > $row_centre(0) + $head_out || \
+                $r2_centre(1) + $r2_head_in < $y - 2 * $head_out} {error "R2's middle heads leave row $r2_row"}
+        }
         set y [expr {$y - 2 * $head_out}]
     }
 }
-set array_top [expr {$row_centre(0) + $head_out}]
-set r2_centre [expr {$array_top - $r2_head_out}]
 set ring_top 1.0
-set ring_bottom [expr {min($y, $r2_centre - $r2_head_out) - 1.2}]
+set ring_bottom [expr {$y - 1.2}]
 
 set cap_width 30.58
 set cap_height 29.12
 set cols [llength [lindex $cap_rows 0]]
 set spines_width [expr {([llength $spines(left)] - 1) * $spine_pitch + 0.6}]
-set cap_left [expr {$spines_width + 2.3}]
-set width [expr {2 * $cap_left + $cols * $cap_width + ($cols - 1) * $cap_gap}]
+set cap_array_width [expr {$cols * $cap_width + ($cols - 1) * $cap_gap}]
+set row_width [expr {$row_strips * $strip_pitch - 0.48}]
+set r2_width [expr {[llength [lindex $r2_tiers 0]] * $r2_pitch - 0.48}]
+set ring_width [expr {$r2_width + $row_width + 8.0}]
+set width [expr {max($cap_array_width + 2 * ($spines_width + 2.3), $ring_width + 2 * $spines_width + $ring_gap(left) + $ring_gap(right))}]
+set cap_left [expr {($width - $cap_array_width) / 2.0}]
 
-set pin_top [expr {$ring_bottom - 1.4}]
+set pin_top [expr {$ring_bottom - 5.0}]
 set y [expr {$pin_top + $cap_clear + 0.2}]
 foreach {kind name} $cap_plan {
     switch $kind {
@@ -280,15 +317,13 @@ for {set i 0} {$i < [llength $cap_plan]} {incr i 2} {
 }
 
 # horizontal plan: spines, ring, R2, fence, rows, ring, spines, centred over the capacitors
-set row_width [expr {$row_strips * $strip_pitch - 0.48}]
-set r2_width [expr {[llength $r2_strips] * $r2_pitch - 0.48}]
-set r2_left [expr {($width - $r2_width - 4.0 - $row_width) / 2.0}]
+set r2_left [expr {($width - $ring_width + $ring_gap(left) - $ring_gap(right)) / 2.0 + 2.0}]
 set fence [expr {$r2_left + $r2_width + 2.0}]
 set row_left [expr {$fence + 2.0}]
 set row_right [expr {$row_left + $row_width}]
 set ring_left [expr {$r2_left - 2.0}]
 set ring_right [expr {$row_right + 2.0}]
-if {$ring_left < $spines_width + 2.0} {error "the resistor array is wider than the capacitor array"}
+if {$ring_left < $spines_width + $ring_gap(left) - 1e-6} {error "the resistor array is wider than the capacitor array"}
 foreach side {left right} {
     set k 0
     foreach net $spines($side) {
@@ -299,6 +334,37 @@ foreach side {left right} {
 }
 
 proc strip_x {index} {return [expr {$::row_left + 0.345 + $index * $::strip_pitch}]}
+
+# strips of a row's string ends on one side, 1 for the top and -1 for the bottom
+proc row_ends {row side} {
+    global rows units sum_side row_strips
+    set names [lindex $rows [expr {2 * $row}]]
+    set flip [lindex $rows [expr {2 * $row + 1}]]
+    set count $units([string range [lindex $names 0] 0 1])
+    set pad [expr {($row_strips - 4 * $count) / 2 + $flip}]
+    set swap [expr {$flip != ($sum_side([string range [lindex $names 0] 0 1]) eq "left")}]
+    set ends {}
+    for {set k 0} {$k < 4} {incr k} {
+        set first [expr {$pad + $k * $count}]
+        set last [expr {$first + $count - 1}]
+        lappend ends [expr {($swap == ($side > 0)) ? $last : $first}]
+    }
+    return $ends
+}
+
+# the channels with a row on one side only carry their pairs twisted, so that each half lies
+# next to the row for half its length: the inputs at the middle of their taps, o1 at the middle
+# of its span and sum1, run on to R2's far edge, under the middle of R2
+set strips [row_ends 0 1]
+set x [expr {([strip_x [lindex $strips 0]] + [strip_x [lindex $strips end]]) / 2.0}]
+foreach net {inn inp} {set twist(0,$net) [expr {round($x * 100) / 100.0}]}
+set strips [row_ends [expr {[llength $rows] / 2 - 1}] -1]
+set x [expr {($spine(o1p) + [strip_x [tcl::mathfunc::max {*}$strips]]) / 2.0}]
+foreach net {o1p o1n} {set twist($last_channel,$net) [expr {round($x * 100) / 100.0}]}
+foreach net {sum1p sum1n} {
+    set twist($last_channel,$net) [expr {$r2_left + $r2_width / 2.0}]
+    lappend taps($last_channel,$net) [expr {$r2_left + $r2_width}]
+}
 
 # dummies with every head on one metal1 bar a side, which runs on to a vss tap at x_vss
 proc dummies {prefix first count centre x_vss} {
@@ -351,36 +417,67 @@ foreach {names flip} $rows {
     incr row
 }
 
-# R2 in ABBA order between dummies; both ends of each half at the top, the bottoms joined on
-# metal2 at two heights so that the outer pair passes over the inner one
-set k 0
-foreach name $r2_strips {
-    set x [expr {$r2_left + 2.865 + $k * $r2_pitch}]
-    if {$name eq "dummy"} {
-        set name dummy_r2_[expr {$k ? 2 : 1}]
-        lappend r2_dummies $x
+# R2 in two tiers; both ends of each half face the channel next to them. Joins in a tier run on
+# metal2 across the heads, at two heights where the halves overlap, and the join between the
+# tiers runs on metal1 through the gap
+set dummies 0
+foreach tier {0 1} names $r2_tiers {
+    set slot 0
+    foreach name $names {
+        set x [expr {$r2_left + 2.865 + $slot * $r2_pitch}]
+        set r2x($slot) $x
+        if {$name eq "dummy"} {
+            put $def(r2) dummy_r2_[incr dummies] $x $r2_centre($tier)
+            set x_vss [expr {$slot ? $fence : $ring_left}]
+            foreach s {1 -1} {
+                rect m1 [expr {min($x - 2.865, $x_vss)}] [expr {$r2_centre($tier) + $s * $r2_head_in}] \
+                        [expr {max($x + 2.865, $x_vss)}] [expr {$r2_centre($tier) + $s * $r2_head_out}]
+            }
+        }
+        incr slot
     }
-    set r2x($name) $x
-    put $def(r2) [string tolower $name] $x $r2_centre
-    incr k
 }
-foreach {name net} $r2_tops {
-    set x $r2x($name)
-    set y [tap r2 $net $x]
-    rect m1 [expr {$x - 0.15}] [expr {$r2_centre + $r2_head_in}] [expr {$x + 0.15}] $y
+set outer(0) R2P
+set outer(1) R2N
+foreach {half nets chain} $r2_chains {
+    set count 0
+    foreach strip $chain {
+        lassign $strip tier slot
+        put $def(r2) [string tolower $half]_[incr count] $r2x($slot) $r2_centre($tier)
+    }
+    lassign [lindex $chain 0] tier slot
+    set x $r2x($slot)
+    set y [tap r2 [lindex $nets 0] $x]
+    rect m1 [expr {$x - 0.15}] [expr {$r2_centre($tier) + $r2_head_in}] [expr {$x + 0.15}] $y
     via1 $x $y
-}
-foreach {a b} $r2_joins dy {0.5 1.5} {
-    set y [expr {$r2_centre - $r2_head_out + $dy}]
-    rect m2 [expr {$r2x($a) - 0.2}] [expr {$y - 0.2}] [expr {$r2x($b) + 0.2}] [expr {$y + 0.2}]
-    via1 $r2x($a) $y
-    via1 $r2x($b) $y
-}
-foreach x $r2_dummies x_vss [list $ring_left $fence] {
-    foreach s {1 -1} {
-        rect m1 [expr {min($x - 2.865, $x_vss)}] [expr {$r2_centre + $s * $r2_head_in}] \
-                [expr {max($x + 2.865, $x_vss)}] [expr {$r2_centre + $s * $r2_head_out}]
+    set side 1
+    foreach from [lrange $chain 0 end-1] to [lrange $chain 1 end] {
+        lassign $from tier slot
+        lassign $to next_tier next_slot
+        set side [expr {-$side}]
+        set x0 $r2x($slot)
+        set x1 $r2x($next_slot)
+        if {$tier == $next_tier} {
+            set dy [expr {$outer($tier) eq $half ? 0.5 : 1.5}]
+            set y [expr {$r2_centre($tier) + $side * ($r2_head_out - $dy)}]
+            rect m2 [expr {min($x0, $x1) - 0.2}] [expr {$y - 0.2}] [expr {max($x0, $x1) + 0.2}] [expr {$y + 0.2}]
+            via1 $x0 $y
+            via1 $x1 $y
+        } else {
+            set y0 [expr {$r2_centre($tier) - $r2_head_in}]
+            set y1 [expr {$r2_centre($next_tier) + $r2_head_in}]
+            set middle_y [expr {($r2_centre($tier) + $r2_centre($next_tier)) / 2.0}]
+            rect m1 [expr {$x0 - 0.15}] [expr {$middle_y - 0.15}] [expr {$x0 + 0.15}] $y0
+            rect m1 [expr {min($x0, $x1) - 0.15}] [expr {$middle_y - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$middle_y + 0.15}]
+            rect m1 [expr {$x1 - 0.15}] $y1 [expr {$x1 + 0.15}] [expr {$middle_y + 0.15}]
+            set side 1
+        }
     }
+    lassign [lindex $chain end] tier slot
+    set x $r2x($slot)
+    set y [tap $last_channel [lindex $nets 1] $x]
+    rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$r2_centre($tier) - $r2_head_in}]
+    via1 $x $y
 }
 
 # substrate ring and the fence between R2 and the rows, with metal1 down each side
@@ -428,16 +525,12 @@ foreach net {inp inn} s {-1 1} {
     set y [tap 2 $net $x]
     tap 0 $net $x
     rect m3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] $top
-    foreach channel {0 2} {via2 $x $track($channel,$net)}
+    foreach channel {0 2} {via2 $x [slot_y $channel $net $x]}
     box values [u [expr {$x - 0.3}]] [u [expr {$top - 0.4}]] [u [expr {$x + 0.3}]] [u $top]
     label $net n m3
 }
 
 # tracks: a pair's two nets span the same length, out to the farther of their spines
-proc partner {net} {
-    set k [lsearch $::partner $net]
-    return [lindex $::partner [expr {$k % 2 ? $k - 1 : $k + 1}]]
-}
 foreach key [array names taps] {
     set xs $taps($key)
     set net [lindex [split $key ,] 1]
@@ -453,21 +546,49 @@ foreach key [array names taps] {
         set hi [expr {max($hi, [lindex $span($other) 1])}]
     }
     set y $track($key)
-    rect m2 [expr {$lo - 0.3}] [expr {$y - 0.2}] [expr {$hi + 0.3}] [expr {$y + 0.2}]
+    if {![info exists twist($key)]} {
+        rect m2 [expr {$lo - 0.3}] [expr {$y - 0.2}] [expr {$hi + 0.3}] [expr {$y + 0.2}]
+    } else {
+        # the first of the pair steps across on metal1, the second over it on metal3
+        set x $twist($key)
+        set y_other $track($other)
+        set names [lindex $res_channels $channel]
+        if {[lsearch $names $net] < [lsearch $names [partner $net]]} {
+            rect m2 [expr {$lo - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            rect m2 [expr {$x - 0.2}] [expr {$y_other - 0.2}] [expr {$hi + 0.3}] [expr {$y_other + 0.2}]
+            rect m1 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $y_other
+            via1 $x $y
+            via1 $x $y_other
+        } else {
+            set x1 [expr {$x - 0.8}]
+            set x2 [expr {$x + 0.8}]
+            set y_middle [expr {($y + $y_other) / 2.0}]
+            rect m2 [expr {$lo - 0.3}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
+            rect m2 [expr {$x2 - 0.2}] [expr {$y_other - 0.2}] [expr {$hi + 0.3}] [expr {$y_other + 0.2}]
+            via2 $x1 $y
+            via2 $x2 $y_other
+            rect m3 [expr {$x1 - 0.2}] [expr {min($y, $y_middle) - 0.15}] [expr {$x1 + 0.2}] [expr {max($y, $y_middle) + 0.15}]
+            rect m3 [expr {$x1 - 0.2}] [expr {$y_middle - 0.15}] [expr {$x2 + 0.2}] [expr {$y_middle + 0.15}]
+            rect m3 [expr {$x2 - 0.2}] [expr {min($y_other, $y_middle) - 0.15}] [expr {$x2 + 0.2}] [expr {max($y_other, $y_middle) + 0.15}]
+        }
+    }
     if {[info exists spine($net)]} {
+        set y [slot_y $channel $net $spine($net)]
         via2 $spine($net) $y
         lappend reach($net) $y
     }
 }
 
 # pins on the side edges, on metal2 from the spine out, level with the tracks of channel A; on
-# the right they are those tracks run on to the edge. Spines of a pair span the same height
+# the right they are those tracks run on to the edge. Every left pin runs on to the innermost
+# spine, so that the halves of a pair have the same length. Spines of a pair span the same height
 foreach side {left right} {
     set k 0
     foreach net $pins($side) {
         set y [expr {$side eq "left" ? $pin_top - $k * $cap_pitch : $track(capA,$net)}]
         set edge [expr {$side eq "left" ? 0.0 : $width}]
-        rect m2 $edge [expr {$y - 0.2}] $spine($net) [expr {$y + 0.2}]
+        set inner [expr {$side eq "left" ? [tcl::mathfunc::max {*}[lmap n $pins(left) {set spine($n)}]] + 0.3 : $spine($net)}]
+        rect m2 $edge [expr {$y - 0.2}] $inner [expr {$y + 0.2}]
         via2 $spine($net) $y
         lappend reach($net) $y
         set x [expr {$side eq "left" ? 0.0 : $width - 0.4}]

@@ -61,13 +61,13 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 420 0 0 0 {name=R1ND[1:27] W=0.69 L=3.52 m
 C {lab_pin.sym} 420 -30 0 0 {name=lR1NDt lab=inn,n1nd[1:26]}
 C {lab_pin.sym} 420 30 0 0 {name=lR1NDb lab=n1nd[1:26],sum1n}
 C {lab_pin.sym} 400 0 0 0 {name=lR1NDv lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 500 0 0 0 {name=R2P[1:2] W=5.73 L=91.45 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 500 -30 0 0 {name=lR2Pt lab=o1p,n2p}
-C {lab_pin.sym} 500 30 0 0 {name=lR2Pb lab=n2p,sum1p}
+C {sky130_fd_pr/res_high_po_5p73.sym} 500 0 0 0 {name=R2P[1:6] W=5.73 L=29.68 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 -30 0 0 {name=lR2Pt lab=o1p,n2p[1:5]}
+C {lab_pin.sym} 500 30 0 0 {name=lR2Pb lab=n2p[1:5],sum1p}
 C {lab_pin.sym} 480 0 0 0 {name=lR2Pv lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 700 0 0 0 {name=R2N[1:2] W=5.73 L=91.45 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 700 -30 0 0 {name=lR2Nt lab=o1n,n2n}
-C {lab_pin.sym} 700 30 0 0 {name=lR2Nb lab=n2n,sum1n}
+C {sky130_fd_pr/res_high_po_5p73.sym} 700 0 0 0 {name=R2N[1:6] W=5.73 L=29.68 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -30 0 0 {name=lR2Nt lab=o1n,n2n[1:5]}
+C {lab_pin.sym} 700 30 0 0 {name=lR2Nb lab=n2n[1:5],sum1n}
 C {lab_pin.sym} 680 0 0 0 {name=lR2Nv lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 100 300 0 0 {name=R3PA[1:29] W=0.69 L=3.52 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 270 0 0 {name=lR3PAt lab=o2n,n3pa[1:28]}
