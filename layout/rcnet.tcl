@@ -94,12 +94,13 @@ set strip_pitch 1.17
 set r2_pitch 6.21
 set res_pitch 0.8
 set cap_pitch 1.6
-set spine_pitch 2.0
+set spine_pitch 1.6
 set cap_gap 1.2
 set channel_clear 0.6
 set cap_clear 1.2
 # the sum1 spines run beside the ring's left side, so it keeps further from the shield there
-array set ring_gap {left 2.0 right 2.0}
+array set ring_gap {left 1.0 right 1.0}
+set ring_clear 0.8
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout rcnet]
@@ -285,8 +286,8 @@ set spines_width [expr {([llength $spines(left)] - 1) * $spine_pitch + 0.6}]
 set cap_array_width [expr {$cols * $cap_width + ($cols - 1) * $cap_gap}]
 set row_width [expr {$row_strips * $strip_pitch - 0.48}]
 set r2_width [expr {[llength [lindex $r2_tiers 0]] * $r2_pitch - 0.48}]
-set ring_width [expr {$r2_width + $row_width + 8.0}]
-set width [expr {max($cap_array_width + 2 * ($spines_width + 2.3), $ring_width + 2 * $spines_width + $ring_gap(left) + $ring_gap(right))}]
+set ring_width [expr {$r2_width + $row_width + 4 * $ring_clear}]
+set width [expr {max($cap_array_width + 2 * ($spines_width + 1.5), $ring_width + 2 * $spines_width + $ring_gap(left) + $ring_gap(right))}]
 set cap_left [expr {($width - $cap_array_width) / 2.0}]
 
 set pin_top [expr {$ring_bottom - 5.0}]
@@ -317,12 +318,12 @@ for {set i 0} {$i < [llength $cap_plan]} {incr i 2} {
 }
 
 # horizontal plan: spines, ring, R2, fence, rows, ring, spines, centred over the capacitors
-set r2_left [expr {($width - $ring_width + $ring_gap(left) - $ring_gap(right)) / 2.0 + 2.0}]
-set fence [expr {$r2_left + $r2_width + 2.0}]
-set row_left [expr {$fence + 2.0}]
+set r2_left [expr {($width - $ring_width + $ring_gap(left) - $ring_gap(right)) / 2.0 + $ring_clear}]
+set fence [expr {$r2_left + $r2_width + $ring_clear}]
+set row_left [expr {$fence + $ring_clear}]
 set row_right [expr {$row_left + $row_width}]
-set ring_left [expr {$r2_left - 2.0}]
-set ring_right [expr {$row_right + 2.0}]
+set ring_left [expr {$r2_left - $ring_clear}]
+set ring_right [expr {$row_right + $ring_clear}]
 if {$ring_left < $spines_width + $ring_gap(left) - 1e-6} {error "the resistor array is wider than the capacitor array"}
 foreach side {left right} {
     set k 0
