@@ -35,7 +35,7 @@ set r2_chains {
     R2P {o1p sum1p} {{0 1} {0 3} {0 5} {1 6} {1 4} {1 2}}
     R2N {o1n sum1n} {{0 6} {0 4} {0 2} {1 1} {1 3} {1 5}}
 }
-set r2_gap 1.5
+set r2_gap 0.9
 set r2_row 3
 
 # capacitor unit side in um, and nets of the top and bottom plate
@@ -70,7 +70,7 @@ set res_channels {
     {sum1p - - - sum1n}
     {o2n inn inp o2p}
     {sum1n - - - sum1p}
-    {o2n o2p - - - - - o1p o1n - -}
+    {o2n o2p - - - - - o1p o1n}
     {sum2p - - - sum2n}
     {o1p sum1p - sum1n o1n}
 }
