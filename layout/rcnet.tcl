@@ -93,7 +93,7 @@ set partner {inp inn sum1p sum1n sum2p sum2n o1p o1n o2p o2n}
 set strip_pitch 1.17
 set r2_pitch 6.21
 set res_pitch 0.8
-set cap_pitch 1.6
+set cap_pitch 1.2
 set spine_pitch 1.6
 set cap_gap 1.2
 set channel_clear 0.6
