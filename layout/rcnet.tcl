@@ -35,6 +35,7 @@ set r2_chains {
     R2P {o1p sum1p} {{0 1} {0 3} {0 5} {1 6} {1 4} {1 2}}
     R2N {o1n sum1n} {{0 6} {0 4} {0 2} {1 1} {1 3} {1 5}}
 }
+# the gap between the tiers, and the row level with it, where no track crosses the heads
 set r2_gap 0.9
 set r2_row 3
 
@@ -63,8 +64,9 @@ set contact_length 2.0
 # channel tracks from the top; - leaves a slot empty. Where the stubs of a channel come from one
 # side, each pair's two tracks lie next to each other, so that the stubs of both halves cross the
 # same other nets. Two pairs side by side couple one half of each more than the other, so the
-# inputs keep 8 um, magic's coupling halo, from o2. The sum1 halves swap slots between their two
-# channels, so that each lies next to a row once
+# inputs lie between the o2 tracks, each next to one of them; o2 and o1 cannot nest that way,
+# because the stubs of both come from opposite sides and some line up. The sum1 halves swap
+# slots between their two channels, so that each lies next to a row once
 set res_channels {
     {- inn inp -}
     {sum1p - - - sum1n}
@@ -98,9 +100,12 @@ set spine_pitch 1.6
 set cap_gap 1.2
 set channel_clear 0.6
 set cap_clear 1.2
-# the sum1 spines run beside the ring's left side, so it keeps further from the shield there
-array set ring_gap {left 1.0 right 1.0}
+set ring_gap 1.0
 set ring_clear 0.8
+set plate_clear 1.5
+# channel A's first track, sum2p, has the ring and the last resistor channel on one side and
+# sum2n has not, so the pins and channel A keep this far under the ring
+set pin_clear 5.0
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout rcnet]
@@ -287,10 +292,10 @@ set cap_array_width [expr {$cols * $cap_width + ($cols - 1) * $cap_gap}]
 set row_width [expr {$row_strips * $strip_pitch - 0.48}]
 set r2_width [expr {[llength [lindex $r2_tiers 0]] * $r2_pitch - 0.48}]
 set ring_width [expr {$r2_width + $row_width + 4 * $ring_clear}]
-set width [expr {max($cap_array_width + 2 * ($spines_width + 1.5), $ring_width + 2 * $spines_width + $ring_gap(left) + $ring_gap(right))}]
+set width [expr {max($cap_array_width + 2 * ($spines_width + $plate_clear), $ring_width + 2 * ($spines_width + $ring_gap))}]
 set cap_left [expr {($width - $cap_array_width) / 2.0}]
 
-set pin_top [expr {$ring_bottom - 5.0}]
+set pin_top [expr {$ring_bottom - $pin_clear}]
 set y [expr {$pin_top + $cap_clear + 0.2}]
 foreach {kind name} $cap_plan {
     switch $kind {
@@ -318,13 +323,13 @@ for {set i 0} {$i < [llength $cap_plan]} {incr i 2} {
 }
 
 # horizontal plan: spines, ring, R2, fence, rows, ring, spines, centred over the capacitors
-set r2_left [expr {($width - $ring_width + $ring_gap(left) - $ring_gap(right)) / 2.0 + $ring_clear}]
+set r2_left [expr {($width - $ring_width) / 2.0 + $ring_clear}]
 set fence [expr {$r2_left + $r2_width + $ring_clear}]
 set row_left [expr {$fence + $ring_clear}]
 set row_right [expr {$row_left + $row_width}]
 set ring_left [expr {$r2_left - $ring_clear}]
 set ring_right [expr {$row_right + $ring_clear}]
-if {$ring_left < $spines_width + $ring_gap(left) - 1e-6} {error "the resistor array is wider than the capacitor array"}
+if {$ring_left < $spines_width + $ring_gap - 1e-6} {error "the resistor array is wider than the capacitor array"}
 foreach side {left right} {
     set k 0
     foreach net $spines($side) {
@@ -355,15 +360,17 @@ proc row_ends {row side} {
 
 # the channels with a row on one side only carry their pairs twisted, so that each half lies
 # next to the row for half its length: the inputs at the middle of their taps, o1 at the middle
-# of its span and sum1, run on to R2's far edge, under the middle of R2
+# of its span and sum1, run on to R2's far edge, under the middle of R2. The points are on a
+# 10 nm grid, because a via off it loses its cut
+proc on_grid {x} {return [expr {round($x * 100) / 100.0}]}
 set strips [row_ends 0 1]
 set x [expr {([strip_x [lindex $strips 0]] + [strip_x [lindex $strips end]]) / 2.0}]
-foreach net {inn inp} {set twist(0,$net) [expr {round($x * 100) / 100.0}]}
+foreach net {inn inp} {set twist(0,$net) [on_grid $x]}
 set strips [row_ends [expr {[llength $rows] / 2 - 1}] -1]
 set x [expr {($spine(o1p) + [strip_x [tcl::mathfunc::max {*}$strips]]) / 2.0}]
-foreach net {o1p o1n} {set twist($last_channel,$net) [expr {round($x * 100) / 100.0}]}
+foreach net {o1p o1n} {set twist($last_channel,$net) [on_grid $x]}
 foreach net {sum1p sum1n} {
-    set twist($last_channel,$net) [expr {$r2_left + $r2_width / 2.0}]
+    set twist($last_channel,$net) [on_grid [expr {$r2_left + $r2_width / 2.0}]]
     lappend taps($last_channel,$net) [expr {$r2_left + $r2_width}]
 }
 

@@ -7,8 +7,8 @@ E {}
 T {input, damping and crossed feedback resistors} 40 -120 0 0 0.3 0.3 {}
 T {four strings of 27 units: R1 + 1k source = R3 for 0 dB, and R3's unit so the gain tracks} 135 32 0 0 0.12 0.12 {}
 T {four strings of 27 units: R1 + 1k source = R3 for 0 dB, and R3's unit so the gain tracks} 335 32 0 0 0.12 0.12 {}
-T {two 5.73 um strips: the widest strip moves most at the resistor corners and drifts with the body, so Q rises where f0 falls} 535 32 0 0 0.12 0.12 {}
-T {two 5.73 um strips: the widest strip moves most at the resistor corners and drifts with the body, so Q rises where f0 falls} 735 32 0 0 0.12 0.12 {}
+T {six 5.73 um strips of 29.68 um, which with their four added heads match the two 91.45 um strips they replace: the widest strip moves most at the resistor corners and drifts with the body, so Q rises where f0 falls} 535 32 0 0 0.12 0.12 {}
+T {six 5.73 um strips of 29.68 um, which with their four added heads match the two 91.45 um strips they replace: the widest strip moves most at the resistor corners and drifts with the body, so Q rises where f0 falls} 735 32 0 0 0.12 0.12 {}
 T {four strings of 29 units of 0.69 x 3.52 um: both resistor models of the kit agree on this unit within 0.5%, its ends hold a fifth of R3 without drift, and four strings quarter the per-device voltage coefficient} 135 332 0 0 0.12 0.12 {}
 T {four strings of 29 units of 0.69 x 3.52 um: both resistor models of the kit agree on this unit within 0.5%, its ends hold a fifth of R3 without drift, and four strings quarter the per-device voltage coefficient} 335 332 0 0 0.12 0.12 {}
 T {as R3; f0 = 1/sqrt(R3 R4 C1 C2) centred at 0.97 MHz} 535 332 0 0 0.12 0.12 {}
