@@ -142,3 +142,89 @@ Every pin is a metal2 label on the cell's outline. The cell's origin is on the a
    * - vss
      - left and right
      - -55.20
+
+The integrator network
+----------------------
+
+rcnet is drawn by ``layout/rcnet.tcl`` as a resistor section above a capacitor array, with a band of metal3 spines along each side edge. The cell measures 210.35 um by 225.71 um (47,477 um2). The resistor section sets the width, 0.7 um more than the capacitor array needs.
+
+Resistors
+~~~~~~~~~
+
+R1, R3 and R4 are strings of one res_high_po_0p69 unit, 0.69 um by 3.52 um, with 27 units in R1 and 29 in R3 and R4, joined on metal1 at the heads. Each resistor fills two rows of four strings, P N N P in the first row and N P P N in the second, so the centroids of its halves coincide. Every row ends in dummy units on both sides, tied to vss. The second row of a pair is flipped, so the two rows share the channel of their summing-node ends, and it sits one strip to the right, so that no stubs in that channel line up.
+
+R2 is six res_high_po_5p73 strips of 29.68 um per half, in two tiers of eight strips with a dummy at each end. The halves alternate P N along the top tier and N P along the bottom one, and each half runs along the top tier from its o1 end and back along the bottom tier to its sum1 end. Joins within a tier are metal2 jumpers across the heads, at two heights where the halves overlap, and the join between the tiers is metal1 through the 0.9 um gap. The tiers hang so that the heads on either side of the gap lie level with the fourth row, where no channel track crosses them. The kit's model gives each strip 68.05 Ohm at its end and 56.46 Ohm per um of body, so the shorter body takes back the four heads that each half gains: six 29.68 um strips give 10.46 kOhm, as the two 91.45 um strips did. The extracted R2 is 10.51 kOhm against 10.50 kOhm with the long strips. The end term has no temperature coefficient in the model, and it is now 3.9 % of R2 instead of 1.3 %.
+
+Channel tracks are metal2, 0.4 um wide on a 0.8 um pitch and 0.6 um from the rows. The inputs lie between the two o2 tracks in the channel they share, so each input has one o2 neighbour. The first channel and the channel under the last row have a row on one side only, so their pairs (inn and inp, o1, and sum1 from R2) change tracks halfway, one half stepping across on metal1 and the other over it on metal3. Each half then lies next to the row for half its length.
+
+Capacitors
+~~~~~~~~~~
+
+C1P, C1N, C2P and C2N are six cap_mim_m3_1 units of 28.72 um each, in one array of four rows of six that is point-symmetric about its centre: C2 fills the outer rows, C1 the middle rows, and P and N alternate along each row. The top plate is on the summing node. Each unit's top contact and bottom-plate strap drop on metal4 into the channel next to its row. Channel A above the array and channel B below it carry C2, and channel M between the middle rows carries C1. The tracks are 1.2 um apart and keep 1.2 um from the plates, the kit's spacing of other metal3 to a bottom plate, which the stacked vias need.
+
+Magic counts metal4 over the plate as coupling between the summing node and the bottom plate, on top of the MIM device. The top contact is therefore the narrowest that the gencell draws, and it is cut back to 2 um at the end of the strap.
+
+Spines and pins
+~~~~~~~~~~~~~~~
+
+The spines run 1.6 um apart between two vss shields: sum1p, o1p, o1n and sum1n on the left and sum2p, o2p, o2n and sum2n on the right, from the outside in. Every signal pin on a side edge is a metal2 label level with the tracks of channel A, which keeps 5 um under the resistor section's substrate ring because its first track has no partner on that side. On the right the pins are channel A's tracks run on to the edge, and every left pin runs on to the innermost spine, so that both halves of a pair have the same length. inp and inn rise to the top edge on metal3, mirrored about the rows' centre. vss leaves the ring on metal1 at both side edges across the third row. The cell's origin is at its left edge and at the top of the first channel, and its outline runs from x = 0 to 210.35 um and from y = -223.71 um to 2.00 um.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Position (um)
+   * - inp, inn
+     - top
+     - x = 127.58, 133.58
+   * - sum1p, sum1n, o1p, o1n
+     - left
+     - y = -88.13, -89.33, -90.53, -91.73
+   * - sum2p, o2p, o2n, sum2n
+     - right
+     - y = -88.13, -89.33, -90.53, -91.73
+   * - vss
+     - left and right
+     - y = -31.85
+
+Results
+~~~~~~~
+
+DRC and LVS pass (``signoff run signoff/rcnet.toml --only drc,lvs``). The geometry rows come from ``signoff sim signoff/rcnet.toml matching rcnet_match --corner tt`` and f3db from ``signoff sim signoff/rcnet.toml ac`` at each corner, all on the extracted layout, with bias and wake on their schematics.
+
+.. list-table:: Rows of the drawn network
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst case
+   * - rcnet_centroid
+     - 0.1 um
+     - 0 um
+     - every group
+   * - cap_asymmetry
+     - 2 %
+     - 0.58 %
+     - inp and inn
+   * - coupling_asymmetry
+     - 2 %
+     - 1.71 %
+     - sum2p and sum2n to vss
+   * - rcnet_match
+     - 0.1 %
+     - 0.012 %
+     - C1
+   * - sum_wiring
+     - 100 fF
+     - 96.7 fF
+     - sum1p
+   * - f3db
+     - 0.75 to 1.25 MHz
+     - 0.786 to 1.201 MHz
+     - ss_n40C_1v62 and ff_85C_1v98
+
+.. figure:: rcnet_layout.png
+
+   The drawn network, rendered from build/layout/rcnet.gds.
