@@ -425,17 +425,17 @@ foreach {names flip} $rows {
     incr row
 }
 
-# R2 in two tiers; both ends of each half face the channel next to them. Joins in a tier run on
-# metal2 across the heads, at two heights where the halves overlap, and the join between the
-# tiers runs on metal1 through the gap
-set dummies 0
+# R2 in two tiers; each half's o1 end rises to its track above R2 and its sum1 end drops into the
+# last channel. Joins in a tier run on metal2 across the heads, at two heights where the halves
+# overlap, and the join between the tiers runs on metal1 through the gap
+set dummy_count 0
 foreach tier {0 1} names $r2_tiers {
     set slot 0
     foreach name $names {
         set x [expr {$r2_left + 2.865 + $slot * $r2_pitch}]
         set r2x($slot) $x
         if {$name eq "dummy"} {
-            put $def(r2) dummy_r2_[incr dummies] $x $r2_centre($tier)
+            put $def(r2) dummy_r2_[incr dummy_count] $x $r2_centre($tier)
             set x_vss [expr {$slot ? $fence : $ring_left}]
             foreach s {1 -1} {
                 rect m1 [expr {min($x - 2.865, $x_vss)}] [expr {$r2_centre($tier) + $s * $r2_head_in}] \
@@ -445,6 +445,7 @@ foreach tier {0 1} names $r2_tiers {
         incr slot
     }
 }
+# the half with the outer joins, one in each tier
 set outer(0) R2P
 set outer(1) R2N
 foreach {half nets chain} $r2_chains {
