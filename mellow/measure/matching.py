@@ -49,7 +49,7 @@ GROUPS = {
 # differential net pairs of each cell's extracted netlist
 PAIRS = {
     "ota": (("inp", "inn"), ("outp", "outn"), ("fp", "fn"), ("gp", "gn"), ("sp", "sn"),
-            ("zp", "zn"), ("da", "db"), ("xcmfb_xa", "xcmfb_xb")),
+            ("zp", "zn"), ("rsa", "rsb"), ("da", "db"), ("xcmfb_xa", "xcmfb_xb")),
     "rcnet": (("inp", "inn"), ("sum1p", "sum1n"), ("o1p", "o1n"), ("sum2p", "sum2n"),
               ("o2p", "o2n")),
 }
