@@ -69,7 +69,7 @@ Operating conditions
    * - clk
      - 20 MHz
 
-The figures below come from ``signoff run`` in the run of ``.ci/run`` on commit 03bca23 (a fresh clone with an empty HOME), at three corners: tt (1.8 V, 25 C), ss_n40C_1v62 with the resistors and capacitors high, and ff_85C_1v98 with the resistors and capacitors low. f3db is held at -40, 25 and 85 C at each of them. Both OTAs are simulated from the extraction of the drawn ota (capacitance only), every other analog block from its schematic, and the sequencer from its routed netlist as kit-cell transistors. The crossings of the ranges, mismatch over 30 seeds and the sequencer's start-up records are in doc/records.rst.
+The figures below come from ``signoff run`` in the run of ``.ci/run`` on commit 05f84c3 (a fresh clone with an empty HOME), at three corners: tt (1.8 V, 25 C), ss_n40C_1v62 with the resistors and capacitors high, and ff_85C_1v98 with the resistors and capacitors low. f3db is held at -40, 25 and 85 C at each of them. Both OTAs are simulated from the extraction of the drawn ota and the integrator network from the extraction of the drawn rcnet (capacitance only), bias and wake from their schematics, and the sequencer from its routed netlist as kit-cell transistors. The crossings of the ranges, mismatch over 30 seeds and the sequencer's start-up records are in doc/records.rst.
 
 Operation
 ---------
@@ -165,10 +165,14 @@ The model of errors and noise (doc/model.rst) takes the OTAs' gain, poles, noise
 Area
 ----
 
-The ota with its cmfb is drawn, one layout for both OTAs, and takes 22,978 um2 (ota.area_um2 of the signoff run of signoff/ota.toml, extracted). The rest of the analog core is not drawn. The sequencer, placed and routed by the stock OpenROAD flow, is a 47 x 47 um block (2,235 um2) with 704 um2 of cells.
+The ota with its cmfb is drawn, one layout for both OTAs, in 286 x 84 um (24,028 um2), and rcnet in 210 x 226 um (47,477 um2), both ota.area_um2 and rcnet.area_um2 of the CI run on commit 05f84c3. bias and wake are not drawn. The sequencer, placed and routed by the stock OpenROAD flow, is a 47 x 47 um block (2,235 um2) with 704 um2 of cells.
 
-The macro's area is an estimate of 95,700 um2 (``python3 -m mellow.area --ota-area 22978 --sequencer-area 2235``), not a layout. It counts the two drawn OTAs, each MIM capacitor of the undrawn cells with 1 um of spacing around its plate, the W*L of their transistors and res_high_po bodies scaled by the drawn ota's own ratio of area to device area, and the sequencer's routed block.
+The blocks add up to an estimate of 106,900 um2 (``python3 -m mellow.area --ota-area 24028 --sequencer-area 2235 --drawn rcnet=47477``), not a layout. It counts the two drawn OTAs, the drawn rcnet, each MIM capacitor of bias and wake with 1 um of spacing around its plate, the W*L of their transistors and res_high_po bodies scaled by the drawn ota's own ratio of area to device area, and the sequencer's routed block, but neither the supply ring nor the space between blocks.
 
 .. figure:: ota_layout.png
 
    The drawn ota with its cmfb, rendered from build/layout/ota.gds.
+
+.. figure:: rcnet_layout.png
+
+   The drawn integrator network, rendered from build/layout/rcnet.gds.

@@ -156,7 +156,7 @@ The landed filter was run again and its waveforms were read, which found the cas
 Review of the second and third landings
 ---------------------------------------
 
-The landed macro was signed off again in a fresh clone, and its netlists, layout and waveforms were read beside one operating-point run, one transient and a few model runs, which found D1 to D8. D4 and D5 are open: D4 is met by the ota's common-centroid layout, and the records of D5 are rerun once every block is extracted.
+The landed macro was signed off again in a fresh clone, and its netlists, layout and waveforms were read beside one operating-point run, one transient and a few model runs, which found D1 to D8. D4 is met by the redrawn ota and the drawn rcnet, whose matching rows pass in CI on commit 05f84c3. rcnet's own configuration stays open on its f3db row until bias and wake are drawn. D5 is open: its records are rerun once every block is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +185,8 @@ The landed macro was signed off again in a fresh clone, and its netlists, layout
    * - D4
      - The ota's matched mirrors are not common-centroid, vdd enters the cell at one end, each differential pair runs its halves on two metals, the p row has no dummies and the pins lie inside the routing channel
      - costs offset and symmetry, unchecked
-     - open: the ota is redrawn with every matched group common-centroid, dummies at the array ends, each pair on one metal with mirrored neighbours, supply from both ends and pins on the edge, with a written calculation of the drop between matched halves
-     - open: a command bench of the ota's own configuration that prints the largest centroid offset of each matched group and the capacitance asymmetry of each differential net pair from the drawn GDS and its extraction, with a layout fault that reorders one matched array
+     - Each row of the ota is drawn as the mirror image of its left half about the cell's axis, so M1 to M7 run A B | B A and the CMFB groups likewise, with a dummy finger at both ends of every group. The halves of each pair run side by side on one metal over one span, vdd and vss are 3 um bands from edge to edge on two and three metals with a pin at both ends, and the pins are on the outline. The written calculation gives at most 0.031 mV between the halves of a group (M7), against the budget of 0.25 mV (doc/layout.rst). rcnet is drawn the same way, its strings interleaved ABBA and BAAB and its MIM units in one point-symmetric array
+     - the matching bench, which reads each drawn GDS and its extraction, in CI in the ota's and rcnet's configurations: rows centroid, cap_asymmetry and coupling_asymmetry of the ota at 0 um, 1.26% and 1.40%, and of rcnet at 0 um, 0.58% and 1.71%, in the CI run on commit 05f84c3, against 20.99 um, 26.3% and 31.5% on the first drawn ota (signoff sim on commit 55391c2). The planted fault layout_ota_m2_slip takes M2 out of its mirror and is caught by the centroid row (20.99 um), and layout_rcnet_packed_channel packs rcnet's input channel against o2 and is caught by the coupling row
    * - D5
      - The crossing, mismatch and R5 records predate the last ota change and name no commit, and a records sentence contradicts its own table
      - records out of date
@@ -205,7 +205,7 @@ The landed macro was signed off again in a fresh clone, and its netlists, layout
    * - D8
      - signoff's combined models leave out res_high_po's voltage coefficient, and the landed 0.35 x 1.02 um unit is the one that the kit's per-device models judge most differently: -60.8 dBc of HD3 at 0.8 Vppd and an f3db 8.4% low at tt with them
      - costs the stretch HD3 row for users of the kit's standard library
-     - R1, R3 and R4 are strings of one 0.69 x 3.52 um unit, four in parallel, whose two models agree within 0.3% at tt, and R2 is two 5.73 um strips that drift with the body, so Q rises where f0 falls. Rows stay signed off on the combined models
+     - R1, R3 and R4 are strings of one 0.69 x 3.52 um unit, four in parallel, whose two models agree within 0.3% at tt, and R2 is 5.73 um strips that drift with the body, so Q rises where f0 falls (two of 91.45 um on the schematic, six of 29.68 um once drawn, whose added heads the shorter bodies take back). Rows stay signed off on the combined models
      - ac bench in CI at nine points (row f3db), and ``make records-resistors``, which records f3db at the nine points and HD3 at three corners with the per-device models (rows unit_models, f3db_models and hd3_perdevice met, f3db_perdevice missed at ss and ff and listed in signoff/pending)
 
 Review of the layout plan
@@ -230,18 +230,18 @@ The Layout section of the architecture and the plan of the layout work were read
    * - L2
      - Once a block is drawn every bench simulates its extraction, so a circuit fault patched into its schematic alone changes nothing
      - blocks a fault as a check
-     - open: a fault whose host is drawn (rcnet_c2_decimal once rcnet is drawn, bias_mn1_decade once bias is) patches the schematic and the layout script together, so LVS still matches and the extraction carries the slip
-     - open: the faults check of ``signoff run`` with the drawn rcnet and bias (listed in signoff/pending as rcnet and bias)
+     - rcnet_c2_decimal patches rcnet's schematic and its layout script together and rebuilds both (make netlists layout), so LVS still matches and the extraction carries the slip. bias_mn1_decade moves the same way once bias is drawn
+     - the faults check of ``signoff run`` in CI: rcnet_c2_decimal caught by the f3db row with the drawn rcnet (5.48 to 9.09 MHz over the nine points in the CI run on commit 05f84c3). bias_mn1_decade still patches the schematic of bias, which is not drawn (listed in signoff/pending as bias)
    * - L3
      - A resistor unit chosen on an HD3 record of one resistor model would be judged on f3db with the other
      - costs f3db or HD3
      - The unit's two models agree within 1% at tt, f3db stays signed off on the combined models, and a record gives f3db and HD3 with the per-device ones beside them (D8)
-     - ``make records-resistors`` (rows unit_models and f3db_models), and the ac bench in CI
+     - ``make records-resistors`` (rows unit_models and f3db_models: 0.58% and -0.85% at tt with the drawn rcnet extracted, signoff sim of records/resistors.toml perdevice_models on commit 05f84c3), and the ac bench in CI with the drawn rcnet
    * - L4
      - Per-block configurations that rerun macro transients would add a third wave of 5 to 10 minute runs, and the macro's configuration is a serial chain
      - costs CI time
      - open: bias's row runs on a short filter_core transient, wake's at tt only, the tone deck stops at its last sample, and the macro's configuration starts first
-     - open: the CI log's time, with the bias, wake and macro configurations
+     - open: the CI log's time, with the bias, wake and macro configurations. With the ota and rcnet extracted, the macro's fourteen transients took 457 to 802 s each and ran in two waves of seven on seven cores, beside the short ota and rcnet configurations, and CI took 1513 s (run on commit 05f84c3)
    * - L5
      - Repairs, the ota's matching and rcnet drawn in one piece of work would leave its records stale before it ended
      - costs stale records

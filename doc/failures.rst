@@ -151,7 +151,7 @@ The landed resistor unit under the kit's per-device models
         - -0.63%
         - not run
 
-   The kept network is the second unit with R2 as two strips of 91.45 um, which can be drawn in common-centroid order. It trades about 0.4% of the combined f3db margin against the first for agreement of the two models within 1%. With a single width for every resistor the nine points spread from 0.734 to 1.281 MHz (1.41 um units, a screen outside the project). With the per-device models f3db misses its row at ss and ff, because those models move every unit by about 17% at the resistor corners (listed in signoff/pending as f3db_perdevice).
+   The kept network is the second unit with R2 as two strips of 91.45 um, which can be drawn in common-centroid order. The drawn network splits each of them into three strips of 29.68 um, whose shorter bodies take back the added heads (10.51 kOhm extracted against 10.50 kOhm), so that R2 fits beside the strings. It trades about 0.4% of the combined f3db margin against the first for agreement of the two models within 1%. With a single width for every resistor the nine points spread from 0.734 to 1.281 MHz (1.41 um units, a screen outside the project). With the per-device models f3db misses its row at ss and ff, because those models move every unit by about 17% at the resistor corners (listed in signoff/pending as f3db_perdevice).
 
 Model tests that checked no noise density
    pytest's approx adds an absolute tolerance of 1e-12 by default, which is wider than any noise density, so the tests of the resistor noise and of the noise fit's white and flicker terms passed with kT doubled, and doubling the OTAs' noise term in the model left every model test passing. Those tests now use an absolute tolerance of zero, and a known-answer test of the OTA noise term compares the model's output density in an ideal network with noise gains worked out from its nodal equations. Doubling or dropping the term, or swapping the two OTAs' densities, each fails it (planted in a scratch copy).
@@ -176,3 +176,12 @@ Shorts and merged devices in the first rcnet LVS
 
 Coupling asymmetry in the rcnet resistor rows
    With ABBA in both rows of a pair, the p strings' end strips sat next to the vss dummies and the n strings' next to internal nodes, so sum1p had 2.7 fF more to vss (about 3%). Packing the input channel put inp next to o2n with no counterpart beside inn (12.6%). The rows now run ABBA and BAAB, and the input channel keeps 8 um of empty slots. The packed channel is kept as the planted fault layout_rcnet_packed_channel.
+
+Opens, shorts and rule errors while the ota was compacted
+   With the lower channel gone and the nets moved to metal4 tiers over the rows, a passive's vss stub found a shield track in the tier, which takes no via, and left CS3's bottom plate open in LVS. Pin risers between the Miller capacitors broke capm.2b and capm.11, stubs whose terminal sat on its track were below the metal3 area rule, and stubs of gp and outp met where the passives' stubs rose under the devices' ones. vss stubs of the passives now go to the vss band, the risers run over the sense resistors, every stub is at least 0.4 um long, and gp and gn run in the channel beside fp and fn.
+
+Wiring asymmetry of the compacted ota
+   Nets of the nmos row that crossed up to the pmos row's tier ran beside one half of a pair's stubs only, which put gp and gn 4.0% apart to vbn and cmi, fp and fn 2.0% to tail and xa and xb 5.6% to ctail, and zp and zn, nested around rsa and rsb and unlabelled, were 11.7% apart (matching bench, extracted). The nmos row's nets now run in their own tier, zp and zn and rsa and rsb each lie between shields with their labels, and the matching span of xa was shortened from 120 um to 103.4 um for its new neighbours. The worst figures are 1.26% and 1.40%, rsa and rsb included.
+
+Opens and shorts while rcnet was compacted
+   Channel tracks crossed R2's middle heads and their metal2 jumpers shorted sum1p to o1n and o2p, nesting the o1 and o2 pairs in one channel lined up stubs of opposite rows on metal1, and a crossover point off the 5 nm grid shrank a via1 below its cut, so Magic wrote no cut and two R4P strings were left open (rcnet_match 66%). R2's middle heads now lie level with a row that no track crosses, o2 stays above o1 with a gap, and crossover points are snapped to 10 nm. Spines on a 1.2 um pitch put sum1p at 100.8 fF, so they stay 1.6 um apart (96.7 fF).

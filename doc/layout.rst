@@ -28,7 +28,7 @@ The two halves of a differential pair lie side by side between vss shields over 
 
 xb carries the gates of CM2 (vcm) and CM6 (cmo, vdd), and xa only that of CM1 (vs). Matching stubs give xa the same coupling: xa and xb run 103.4 um beside the vcm track on one side and a vs track on the other, a cmo line of 77 um lies under xa on metal1, a metal2 plate of xa covers the dummy beside each CM4 and CM4 has a second stub on its drain.
 
-.. list-table:: Matching of the drawn ota (``signoff sim signoff/ota.toml matching``, extracted)
+.. list-table:: Matching of the drawn ota (matching bench of the CI run on commit 05f84c3, extracted)
    :header-rows: 1
 
    * - Row
@@ -45,8 +45,8 @@ xb carries the gates of CM2 (vcm) and CM6 (cmo, vdd), and xa only that of CM1 (v
      - sp and sn
    * - coupling_asymmetry
      - 2 %
-     - 0.87 %
-     - sp and sn to cmi
+     - 1.40 %
+     - rsa and rsb to outn and outp
 
 The cell measures 286.05 um by 84.00 um (24,028 um2), so it fits a side column of the macro turned by 90 degrees. The pmos and nmos rows are 262 um and 266 um long and the passives 280 um, which set the length. The height is the pmos row with its band (24.3 um), the channel of 12 tracks, the nmos row with its band and the 26 um of CS3.
 
@@ -214,7 +214,7 @@ The spines run 1.6 um apart between two vss shields: sum1p, o1p, o1n and sum1n o
 Results
 ~~~~~~~
 
-DRC and LVS pass (``signoff run signoff/rcnet.toml --only drc,lvs``). The geometry rows come from ``signoff sim signoff/rcnet.toml matching rcnet_match --corner tt`` and f3db from ``signoff sim signoff/rcnet.toml ac`` at each corner, all on the extracted layout, with bias and wake on their schematics.
+The figures come from ``signoff run signoff/rcnet.toml`` in the CI run on commit 05f84c3, where DRC and LVS pass. The rows are judged on the extracted layout, with bias and wake on their schematics, and each gives its worst figure over the three corners.
 
 .. list-table:: Rows of the drawn network
    :header-rows: 1
@@ -237,8 +237,8 @@ DRC and LVS pass (``signoff run signoff/rcnet.toml --only drc,lvs``). The geomet
      - sum2p and sum2n to vss
    * - rcnet_match
      - 0.1 %
-     - 0.012 %
-     - C1
+     - 0.014 %
+     - C1 at ff_85C_1v98
    * - sum_wiring
      - 100 fF
      - 96.7 fF

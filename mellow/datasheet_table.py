@@ -14,6 +14,7 @@ from pathlib import Path
 CONFIGS = {
     "mellow_biquad": ("signoff/mellow_biquad.limits.toml", "signoff/mellow_biquad.toml"),
     "ota": ("signoff/ota.limits.toml", "signoff/ota.toml"),
+    "rcnet": ("signoff/rcnet.limits.toml", "signoff/rcnet.toml"),
 }
 
 SOURCES = {
@@ -49,9 +50,11 @@ def source_of(row, config, netlists):
         return SOURCES[bench]
     if config == "ota":
         return "extracted ota"
+    if config == "rcnet" and netlists == {"layout"}:
+        return "extracted rcnet"
     if netlists != {"schematic"}:
         raise ValueError(f"{row['name']}: unexpected netlist labels {sorted(netlists)}")
-    return "extracted ota, other blocks schematic"
+    return "extracted ota and rcnet, bias and wake schematic"
 
 
 def table(run_folders):

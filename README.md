@@ -15,44 +15,44 @@ mellow-biquad is a hard-macro channel-select filter for the baseband of a low-IF
 
 ## Results
 
-Every figure below comes from `signoff run` in the run of `.ci/run` on commit 03bca23 (a fresh clone with an empty HOME), at tt (1.8 V, 25 C), ss_n40C_1v62 with resistors and capacitors high, and ff_85C_1v98 with resistors and capacitors low. Both OTAs are the extraction of the drawn ota (capacitance only), every other analog block is its schematic, and the macro benches carry the routed sequencer as kit-cell transistors. f3db is given at -40, 25 and 85 C at each corner. Both configurations end in SIGNOFF PASS: signoff/mellow_biquad.toml with 35 of 35 rows and its three planted faults caught, and signoff/ota.toml with DRC, LVS, its row and its layout fault caught, four planted faults in all. The rows are signed off on the kit's combined models, which signoff loads, where res_high_po and its fixed-width devices have their voltage coefficient commented out and cap_mim_m3_1 has none, so no HD3 figure below includes poly or MIM nonlinearity. The kit's standard ngspice library loads per-device res_high_po models that carry body and end coefficients, and with them HD3 of filter_core is -83.0 dBc at worst (`make records-resistors`, doc/records.rst).
+Every figure below comes from `signoff run` in the run of `.ci/run` on commit 05f84c3 (a fresh clone with an empty HOME), at tt (1.8 V, 25 C), ss_n40C_1v62 with resistors and capacitors high, and ff_85C_1v98 with resistors and capacitors low. Both OTAs are the extraction of the drawn ota and the integrator network the extraction of the drawn rcnet (capacitance only), bias and wake are their schematics, and the macro benches carry the routed sequencer as kit-cell transistors. f3db is given at -40, 25 and 85 C at each corner. signoff/mellow_biquad.toml ends in SIGNOFF PASS with 35 of 35 rows and its three planted faults caught, and signoff/ota.toml in SIGNOFF PASS with DRC, LVS, its four rows and its two layout faults caught. signoff/rcnet.toml ends in SIGNOFF OPEN: DRC, LVS, its five rows of its own and its layout fault pass, and its locked f3db row, which holds at 0.786 to 1.201 MHz, stays open because signoff judges it on the schematics of bias and wake until they are drawn. The rows are signed off on the kit's combined models, which signoff loads, where res_high_po and its fixed-width devices have their voltage coefficient commented out and cap_mim_m3_1 has none, so no HD3 figure below includes poly or MIM nonlinearity. The kit's standard ngspice library loads per-device res_high_po models that carry body and end coefficients, and with them HD3 of filter_core is -83.0 dBc at worst (`make records-resistors` on the schematic network, doc/records.rst).
 
 | Row | Limit | ss | tt | ff | From |
 | --- | --- | --- | --- | --- | --- |
-| f3db at -40 C (MHz) | 0.75 to 1.25 | 0.788 | 0.971 | 1.235 | extracted ota |
-| f3db at 25 C (MHz) | 0.75 to 1.25 | 0.775 | 0.956 | 1.217 | extracted ota |
-| f3db at 85 C (MHz) | 0.75 to 1.25 | 0.760 | 0.937 | 1.195 | extracted ota |
-| tone gain, 200 kHz (dB) | -0.5 to 0.5 at tt, -1 to 1 | 0.07 | 0.03 | -0.02 | extracted ota |
-| HD3 at 0.8 Vppd, 200 kHz (dBc) | -60, stretch -70 | -121.1 | -118.6 | -116.7 | extracted ota |
-| output noise, 1 kHz to 1 MHz, .noise estimate (uVrms) | 150 | 88.9 | 100.2 | 111.5 | extracted ota |
-| phase margin, differential (deg) | 55 | 93.4 | 84.7 | 77.7 | extracted ota |
-| phase margin, common mode (deg) | 55 | 74.5 | 69.3 | 64.1 | extracted ota |
-| wake, differential within 5 mV (us) | 3 | 2.12 | 1.98 | 1.80 | extracted ota |
-| wake, common mode within 10 mV of 0.9 V (us) | 3 | 1.02 | 1.05 | 0.99 | extracted ota |
-| wake, vcm pin excursion (mV) | 10 (own row) | 4.1 | 4.8 | 5.1 | extracted ota |
-| wake, output common-mode excursion after release (mV) | 800 (own row) | 69 | 130 | 172 | extracted ota |
-| wake, supply current in BIAS, largest one-clock mean after its first 100 ns (mA) | 1.6 (own row) | 1.45 | 1.46 | 1.47 | extracted ota |
-| wake, cmo from its RUN value at clamp release (mV) | 10 (own row) | 0.87 | 2.72 | 1.18 | extracted ota |
-| startup common-mode error (mV) | 10 | 2.32 | 0.75 | 1.32 | extracted ota |
-| active supply current (mA) | 1.6 at tt | | 1.45 | | extracted ota |
-| powered-down supply current (uA) | 2 at ff | | | 0.30 | extracted ota |
-| output offset sigma, 30 seeds (mV) | 5 at tt | | 3.94 | | extracted ota |
-| output common-mode error, every one of 30 seeds (mV) | 10 at tt (own row) | | 5.51 | | extracted ota |
-| operating points by plain Newton: ac, noise, loop, offset (1 = yes) | 1 at every point and seed (own rows) | 1 | 1 | 1 | extracted ota |
-| model HD3 against transistor HD3 (dB) | 3 at tt | | 1.60 | | model |
-| model output noise against transistor noise (dB) | 1 at tt (own row) | | 0.002 | | model |
-| peak SNDR (dB) | stretch 70 at tt | | 78.8 | | model |
+| f3db at -40 C (MHz) | 0.75 to 1.25 | 0.786 | 0.973 | 1.243 | extracted ota and rcnet |
+| f3db at 25 C (MHz) | 0.75 to 1.25 | 0.773 | 0.957 | 1.224 | extracted ota and rcnet |
+| f3db at 85 C (MHz) | 0.75 to 1.25 | 0.757 | 0.938 | 1.201 | extracted ota and rcnet |
+| tone gain, 200 kHz (dB) | -0.5 to 0.5 at tt, -1 to 1 | 0.07 | 0.03 | -0.02 | extracted ota and rcnet |
+| HD3 at 0.8 Vppd, 200 kHz (dBc) | -60, stretch -70 | -120.5 | -118.0 | -116.0 | extracted ota and rcnet |
+| output noise, 1 kHz to 1 MHz, .noise estimate (uVrms) | 150 | 88.9 | 100.3 | 111.5 | extracted ota and rcnet |
+| phase margin, differential (deg) | 55 | 90.6 | 81.9 | 74.8 | extracted ota and rcnet |
+| phase margin, common mode (deg) | 55 | 74.4 | 69.1 | 63.7 | extracted ota and rcnet |
+| wake, differential within 5 mV (us) | 3 | 2.13 | 1.98 | 1.80 | extracted ota and rcnet |
+| wake, common mode within 10 mV of 0.9 V (us) | 3 | 0.88 | 0.95 | 0.87 | extracted ota and rcnet |
+| wake, vcm pin excursion (mV) | 10 (own row) | 4.1 | 4.8 | 4.8 | extracted ota and rcnet |
+| wake, output common-mode excursion after release (mV) | 800 (own row) | 147 | 228 | 279 | extracted ota and rcnet |
+| wake, supply current in BIAS, largest one-clock mean after its first 100 ns (mA) | 1.6 (own row) | 1.46 | 1.47 | 1.47 | extracted ota and rcnet |
+| wake, cmo from its RUN value at clamp release (mV) | 10 (own row) | 1.98 | 1.36 | 0.37 | extracted ota and rcnet |
+| startup common-mode error (mV) | 10 | 2.33 | 0.75 | 1.32 | extracted ota and rcnet |
+| active supply current (mA) | 1.6 at tt | | 1.46 | | extracted ota and rcnet |
+| powered-down supply current (uA) | 2 at ff | | | 0.30 | extracted ota and rcnet |
+| output offset sigma, 30 seeds (mV) | 5 at tt | | 3.65 | | extracted ota and rcnet |
+| output common-mode error, every one of 30 seeds (mV) | 10 at tt (own row) | | 6.12 | | extracted ota and rcnet |
+| operating points by plain Newton: ac, noise, loop, offset (1 = yes) | 1 at every point and seed (own rows) | 1 | 1 | 1 | extracted ota and rcnet |
+| model HD3 against transistor HD3 (dB) | 3 at tt | | 1.44 | | model |
+| model output noise against transistor noise (dB) | 1 at tt (own row) | | 0.001 | | model |
+| peak SNDR (dB) | stretch 70 at tt | | 78.7 | | model |
 | sequencer bench, failed checks and unknown outputs | 0 | | 0 and 0 | | RTL, Icarus |
 | sequencer worst slack at its slow and fast corners (ns) | 0 | | 0.19 | | routed sequencer |
 | sequencer routing, antenna and unrouted-net violations | 0 | | 0 | | routed sequencer |
 
-At ff, 85 C and 1.62 V, the one crossing held in CI, f3db is 1.195 MHz and the phase margins are 77.1 and 63.9 degrees. The HD3 figures lie far below the budget's -74 dBc, and the simulator's tolerance does not set them (the model's floor record moved the transistor figure by 0.001 dB at reltol 1e-6, doc/records.rst). The full table with least, typical and greatest figures is in doc/datasheet.rst.
+At ff, 85 C and 1.62 V, the one crossing held in CI, f3db is 1.201 MHz and the phase margins are 74.3 and 63.5 degrees. f3db keeps 7 kHz of margin at each end of its range (0.757 MHz at ss and 85 C, 1.243 MHz at ff and -40 C), against 10 and 15 kHz with the schematic network. The HD3 figures lie far below the budget's -74 dBc, and the simulator's tolerance does not set them (the model's floor record moved the transistor figure by 0.001 dB at reltol 1e-6, doc/records.rst). The full table with least, typical and greatest figures is in doc/datasheet.rst.
 
-The model of errors and noise (doc/model.rst) is the command bench `model`, which runs at tt. From block runs of the drawn ota it gives -117.08 dBc of HD3 against -118.68 dBc from its own transient of filter_core, f3db 0.9555 MHz (filter_core 0.9561 MHz), 100.30 uVrms of output noise (100.32 uVrms), a peak SNDR of 78.8 dB and two-tone IM3 of -104.8 dBc. The planted circuit fault bias_mn1_decade, a reference mirror device drawn ten times too wide, moves the model's GBW and noise and is caught by the noise row (136.7 to 205.2 uVrms).
+The model of errors and noise (doc/model.rst) is the command bench `model`, which runs at tt. From block runs of the drawn ota it gives -116.59 dBc of HD3 against -118.03 dBc from its own transient of filter_core, f3db 0.9566 MHz (filter_core 0.9572 MHz), 100.31 uVrms of output noise (100.33 uVrms), a peak SNDR of 78.7 dB and two-tone IM3 of -104.6 dBc. The planted circuit fault bias_mn1_decade, a reference mirror device drawn ten times too wide, moves the model's GBW and noise and is caught by the noise row (136.9 to 206.3 uVrms).
 
-The drawn ota with its cmfb passes DRC and LVS and holds its own row under `signoff run signoff/ota.toml`: 22,978 um2, 1,912 fF of extracted wiring, and a common-mode phase margin of 63.9 to 74.5 degrees over the three corners as an integrator with the filter's resistors, capacitors and load. In BIAS each OTA's driver is diode-connected, and an lvt switch on clamp holds each cmfb's sense node at vcm, so the common-mode loop is open and cmo holds its RUN value until the clamps release. The fast charge of the vbp line switches in a diode of twice the reference's width beside its extra 80 uA, so the line slews three times faster and stops at its own level, and it ends 300 ns before the clamps release. In power-down no device holds the fold nodes at vdd, so the lvt fold cascodes no longer carry the whole supply, and the powered-down current fell from 1.48 uA to 0.30 uA at ff.
+The drawn ota with its cmfb passes DRC and LVS and holds its rows under `signoff run signoff/ota.toml`: 286 x 84 um (24,028 um2), 2,870 fF of extracted wiring, and a common-mode phase margin of 63.8 to 74.6 degrees over the three corners as an integrator with the filter's resistors, capacitors and load. Every matched group is common-centroid about the cell's axis with dummies at its ends, so the project's matching bench reads every centroid offset as 0 um from the GDS, and the largest p/n difference of a differential net's wiring is 1.26% in total and 1.40% to any one net (limits 0.1 um and 2%). The drawn rcnet, 210 x 226 um (47,477 um2), gives the same bench 0 um, 0.58% and 1.71%, its elements' p/n mismatch from the extracted port admittances is 0.014% at worst (limit 0.1%), and its worst summing node has 96.7 fF of wiring against the budget of 100 fF (doc/layout.rst). In BIAS each OTA's driver is diode-connected, and an lvt switch on clamp holds each cmfb's sense node at vcm, so the common-mode loop is open and cmo holds its RUN value until the clamps release. The fast charge of the vbp line switches in a diode of twice the reference's width beside its extra 80 uA, so the line slews three times faster and stops at its own level, and it ends 300 ns before the clamps release. In power-down no device holds the fold nodes at vdd, so the lvt fold cascodes no longer carry the whole supply, and the powered-down current fell from 1.48 uA to 0.30 uA at ff.
 
-The integrator network's resistors are strings of one 0.69 x 3.52 um res_high_po unit, four in parallel for R1, R3 and R4, and R2 is two 5.73 um strips, so the kit's combined and per-device models agree within 0.41% on each unit at tt and Q rises with heat where f0 falls (design review D8).
+The integrator network's resistors are strings of one 0.69 x 3.52 um res_high_po unit, four in parallel for R1, R3 and R4, and R2 is six 5.73 x 29.68 um strips a half, so the kit's combined and per-device models agree within 0.58% on each unit at tt (records/resistors.toml, signoff sim on commit 05f84c3, extracted rcnet) and Q rises with heat where f0 falls (design review D8).
 
 The sequencer is placed and routed by the stock OpenROAD flow (flow/run_flow.sh, `make seq`) on a 47 x 47 um die, 62 cells and 25 tap cells with 704 um2 in all. Its worst slack, 0.19 ns, is a hold path at the fast corner. Every flop resets to 0, so a reset too weak to set a flop while the supply ramps cannot leave a late state. Its RTL passes 290,769 checks in Icarus against a behavioural model of the sequence, and the planted logic fault, which closes the clock gate on the RUN code alone, fails 280 of them.
 
@@ -64,13 +64,16 @@ signoff/pending, which CI prints, lists what is not met or not built, with the r
 - With en high through a 10 us or 100 us supply ramp, ready rises 1.5 us or 15.6 us before the output is valid, because nothing in the macro senses the supply (design review R4).
 - With en high and ibias arriving 1 us after a 1 us supply ramp, ready rises 0.87 us before the output is valid, because nothing in the macro senses the reference (design review D3).
 - With the kit's per-device resistor models, which signoff does not load, f3db is 0.691 to 0.707 MHz at ss and 1.327 to 1.360 MHz at ff.
-- rcnet, bias and wake are not drawn, and the macro is not assembled, so their configurations, which include the locked limits copied into signoff/, do not exist yet.
+- rcnet's locked f3db row is judged on the schematics of bias and wake until they are drawn.
+- bias and wake are not drawn, and the macro is not assembled, so their configurations, which include the locked limits copied into signoff/, do not exist yet.
 
 Only a last line of SIGNOFF PASS is signed off.
 
 ![AC response at the three corners, each at -40, 25 and 85 C, drawn by `make plots` from the ac runs of a signoff run](doc/ac_response.png)
 
 ![The drawn ota with its cmfb, rendered by `make layout-png`](doc/ota_layout.png)
+
+![The drawn integrator network, rendered by `make layout-png`](doc/rcnet_layout.png)
 
 ![SNDR of a 200 kHz tone against output level, from the model at tt, drawn by `make model-plots` after `make model`](doc/model_sndr.png)
 
@@ -88,7 +91,7 @@ Run the tests (the command that CI runs):
 
     make test
 
-`make all` netlists the xschem cells, synthesises, places and routes the sequencer, fits the sizing tables and draws the ota (`make layout`, into build/layout). `make model` runs the model bench at tt into build/sim/model_tt, and `make model-plots` draws doc/model_sndr.png and doc/model_im3.png from it. `make seq-bench` compiles and runs the sequencer's testbench and prints its two counts. `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs, and `make records-resistors` records f3db and HD3 with the kit's per-device resistor models (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on both configurations side by side and prints signoff/pending. Its last run took 21 minutes on 8 cores (1272 s in a fresh clone of commit 03bca23 with an empty HOME), most of it the macro transients with the extracted ota. The sequencer's flow takes 65 to 70 s of the build on two threads, and the model bench about 2.5 minutes at tt. With the flow's default of every core, its global placement alone took 24 s, against 1 s on one or two threads.
+`make all` netlists the xschem cells, synthesises, places and routes the sequencer, fits the sizing tables and draws the ota and rcnet (`make layout`, into build/layout). `make model` runs the model bench at tt into build/sim/model_tt, and `make model-plots` draws doc/model_sndr.png and doc/model_im3.png from it. `make seq-bench` compiles and runs the sequencer's testbench and prints its two counts. `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs, and `make records-resistors` records f3db and HD3 with the kit's per-device resistor models (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on every configuration side by side and prints signoff/pending. Its last run took 25 minutes on 8 cores (1513 s in a fresh clone of commit 05f84c3 with an empty HOME), most of it the macro's fourteen transients with the extracted ota and rcnet, which ran in two waves of seven at 457 to 802 s each. The sequencer's flow takes 65 to 70 s of the build on two threads, and the model bench about 2.5 minutes at tt. With the flow's default of every core, its global placement alone took 24 s, against 1 s on one or two threads.
 
 ## Layout of the project
 
@@ -102,7 +105,7 @@ Run the tests (the command that CI runs):
 | mellow | measurement scripts, the model of errors and noise (mellow/model) and the plots |
 | sizing | the inversion-level sizing method, its device sweeps and the OTA sizing table |
 | records | decks of the recorded design-review runs, and the crossing and mismatch configurations |
-| layout | the Magic script that draws the ota with its cmfb (`make layout`), and the script that renders doc/ota_layout.png (`make layout-png`) |
-| signoff | the two sign-off configurations (the macro, and the drawn ota), the locked limits and the pending list |
+| layout | the Magic scripts that draw the ota with its cmfb and rcnet (`make layout`), and the script that renders doc/ota_layout.png and doc/rcnet_layout.png (`make layout-png`) |
+| signoff | the sign-off configurations (the macro, the drawn ota and the drawn rcnet), the locked limits and the pending list |
 | tests | tests of the measurement scripts and the sizing code, their cases, and the planted faults (tests/faults) |
 | doc | design review, failures, records and datasheet |
