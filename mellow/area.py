@@ -17,6 +17,7 @@ from pathlib import Path
 WIDTHS = {f"sky130_fd_pr__res_high_po_{name}": width for name, width in
           (("0p35", 0.35), ("0p69", 0.69), ("1p41", 1.41), ("2p85", 2.85), ("5p73", 5.73))}
 PARAMETER = re.compile(r"\b(W|L|MF)=([0-9.eE+-]+)")
+CELLS = ("bias", "rcnet", "wake")
 
 
 def device_area(netlist):
@@ -61,14 +62,14 @@ def main(argv=None):
         drawn = {}
         for item in args.drawn:
             cell, _, area = item.partition("=")
-            if cell not in ("bias", "rcnet", "wake"):
+            if cell not in CELLS:
                 raise ValueError(f"--drawn {item}: no such cell")
             drawn[cell] = float(area)
         folder = Path(args.netlists)
         capacitors, devices = device_area(folder / "ota.spice")
         ratio = (args.ota_area - capacitors) / devices
         others = {}
-        for cell in ("bias", "rcnet", "wake"):
+        for cell in CELLS:
             if cell in drawn:
                 others[cell] = drawn[cell]
                 continue

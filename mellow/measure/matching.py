@@ -206,9 +206,8 @@ def capacitors(netlist, cell):
     return result
 
 
-def asymmetries(capacitances, pairs):
-    """Per pair: total wiring capacitance of each half (F), total and largest coupling difference (%),
-    and the net of that coupling."""
+def couplings(capacitances):
+    """Each net's capacitance to every other net, F, from (net, net, farad) elements."""
     coupling = {}
     for first, second, value in capacitances:
         if first == second:
@@ -216,6 +215,13 @@ def asymmetries(capacitances, pairs):
         for a, b in ((first, second), (second, first)):
             coupling.setdefault(a, {})
             coupling[a][b] = coupling[a].get(b, 0.0) + value
+    return coupling
+
+
+def asymmetries(capacitances, pairs):
+    """Per pair: total wiring capacitance of each half (F), total and largest coupling difference (%),
+    and the net of that coupling."""
+    coupling = couplings(capacitances)
     mirror = {}
     for p, n in pairs:
         mirror[p], mirror[n] = n, p

@@ -69,12 +69,8 @@ def summing_wiring(netlist):
     capacitances = matching.capacitors(netlist, "rcnet")
     if not capacitances:
         raise MeasureError(f"{netlist}: rcnet has no wiring capacitance, so it is not an extraction")
-    totals = dict.fromkeys(SUMMING_NODES, 0.0)
-    for first, second, value in capacitances:
-        for node in SUMMING_NODES:
-            if node in (first, second) and first != second:
-                totals[node] += value
-    return totals
+    coupling = matching.couplings(capacitances)
+    return {node: sum(coupling.get(node, {}).values()) for node in SUMMING_NODES}
 
 
 def measure(argv=None):
