@@ -24,7 +24,7 @@ Pins
    * - vcm
      - analog
      - input
-     - 0.9 V common-mode reference from the ADC, sets the output common mode and the clamp level
+     - 0.9 V common-mode reference from the ADC, sets the output common mode and the clamp level; decoupled by 20 pF to vss, which the wake figures assume
    * - ibias
      - analog
      - input
@@ -65,7 +65,7 @@ Operating conditions
    * - ibias
      - 10 uA
    * - vcm
-     - 0.9 V, the ADC's reference
+     - 0.9 V, the ADC's reference, through 200 Ohm with 20 pF at the pin
    * - clk
      - 20 MHz
 
@@ -138,6 +138,8 @@ Characteristics
 Every row of the specification and of the project, with its limit and its least, typical (tt, 25 C) and greatest figure over the corners where it runs.
 
 .. include:: datasheet_rows.rst
+
+idd_pd comes from the kit's netlists of the sequencer's cells, which carry no junction or wiring capacitance, so the switching of the clock gate, most of the figure, is understated.
 
 The rows are signed off on the kit's combined models, which signoff loads. In them res_high_po and its fixed-width devices have their voltage coefficient commented out and cap_mim_m3_1 has none, so no HD3 figure in the table includes poly or MIM nonlinearity. The kit's standard ngspice library loads per-device res_high_po models with body and end voltage coefficients. With them (``make records-resistors`` on commit e070fa3, extracted ota) f3db at tt is 0.950 MHz against 0.956 MHz, and HD3 of filter_core at 0.8 Vppd is -88.3, -83.0 and -98.2 dBc at tt, ss and ff against -118.7, -120.2 and -116.7 dBc, while f3db spans 0.691 to 1.360 MHz over the nine points, because those models move each resistor by about 17% at the resistor corners (doc/records.rst). The output noise is an estimate from .noise.
 

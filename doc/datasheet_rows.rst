@@ -165,7 +165,7 @@
      - 1
      - extracted ota and rcnet, bias and wake schematic
    * - wake_vcm_pin
-     - largest excursion of the vcm pin from 0.9 V after enable, through the bench's 200 Ohm reference, sequencer acting
+     - largest excursion of the vcm pin from 0.9 V after enable, through the bench's 200 Ohm reference with 20 pF at the pin, sequencer acting
      - at most 10 mV
      - 4.083
      - 4.788

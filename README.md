@@ -29,13 +29,13 @@ Every figure below comes from `signoff run` in the run of `.ci/run` on commit 05
 | phase margin, common mode (deg) | 55 | 74.4 | 69.1 | 63.7 | extracted ota and rcnet |
 | wake, differential within 5 mV (us) | 3 | 2.13 | 1.98 | 1.80 | extracted ota and rcnet |
 | wake, common mode within 10 mV of 0.9 V (us) | 3 | 0.88 | 0.95 | 0.87 | extracted ota and rcnet |
-| wake, vcm pin excursion (mV) | 10 (own row) | 4.1 | 4.8 | 4.8 | extracted ota and rcnet |
+| wake, vcm pin excursion through 200 Ohm with 20 pF at the pin (mV) | 10 (own row) | 4.1 | 4.8 | 4.8 | extracted ota and rcnet |
 | wake, output common-mode excursion after release (mV) | 800 (own row) | 147 | 228 | 279 | extracted ota and rcnet |
 | wake, supply current in BIAS, largest one-clock mean after its first 100 ns (mA) | 1.6 (own row) | 1.46 | 1.47 | 1.47 | extracted ota and rcnet |
 | wake, cmo from its RUN value at clamp release (mV) | 10 (own row) | 1.98 | 1.36 | 0.37 | extracted ota and rcnet |
 | startup common-mode error (mV) | 10 | 2.33 | 0.75 | 1.32 | extracted ota and rcnet |
 | active supply current (mA) | 1.6 at tt | | 1.46 | | extracted ota and rcnet |
-| powered-down supply current (uA) | 2 at ff | | | 0.30 | extracted ota and rcnet |
+| powered-down supply current, sequencer from the kit's cell netlists (uA) | 2 at ff | | | 0.30 | extracted ota and rcnet |
 | output offset sigma, 30 seeds (mV) | 5 at tt | | 3.65 | | extracted ota and rcnet |
 | output common-mode error, every one of 30 seeds (mV) | 10 at tt (own row) | | 6.12 | | extracted ota and rcnet |
 | operating points by plain Newton: ac, noise, loop, offset (1 = yes) | 1 at every point and seed (own rows) | 1 | 1 | 1 | extracted ota and rcnet |
@@ -46,11 +46,13 @@ Every figure below comes from `signoff run` in the run of `.ci/run` on commit 05
 | sequencer worst slack at its slow and fast corners (ns) | 0 | | 0.19 | | routed sequencer |
 | sequencer routing, antenna and unrouted-net violations | 0 | | 0 | | routed sequencer |
 
+Without the 20 pF at the vcm pin, the pin moves by more than its row's 10 mV at the clamps' release. The kit's cell netlists, from which the benches read the sequencer, carry no junction or wiring capacitance, so the switching of the clock gate, most of the powered-down current, is understated.
+
 At ff, 85 C and 1.62 V, the one crossing held in CI, f3db is 1.201 MHz and the phase margins are 74.3 and 63.5 degrees. f3db keeps 7 kHz of margin at each end of its range (0.757 MHz at ss and 85 C, 1.243 MHz at ff and -40 C), against 10 and 15 kHz with the schematic network. The HD3 figures lie far below the budget's -74 dBc, and the simulator's tolerance does not set them (the model's floor record moved the transistor figure by 0.001 dB at reltol 1e-6, doc/records.rst). The full table with least, typical and greatest figures is in doc/datasheet.rst.
 
 The model of errors and noise (doc/model.rst) is the command bench `model`, which runs at tt. From block runs of the drawn ota it gives -116.59 dBc of HD3 against -118.03 dBc from its own transient of filter_core, f3db 0.9566 MHz (filter_core 0.9572 MHz), 100.31 uVrms of output noise (100.33 uVrms), a peak SNDR of 78.7 dB and two-tone IM3 of -104.6 dBc. The planted circuit fault bias_mn1_decade, a reference mirror device drawn ten times too wide, moves the model's GBW and noise and is caught by the noise row (136.9 to 206.3 uVrms).
 
-The drawn ota with its cmfb passes DRC and LVS and holds its rows under `signoff run signoff/ota.toml`: 286 x 84 um (24,028 um2), 2,870 fF of extracted wiring, and a common-mode phase margin of 63.8 to 74.6 degrees over the three corners as an integrator with the filter's resistors, capacitors and load. Every matched group is common-centroid about the cell's axis with dummies at its ends, so the project's matching bench reads every centroid offset as 0 um from the GDS, and the largest p/n difference of a differential net's wiring is 1.26% in total and 1.40% to any one net (limits 0.1 um and 2%). The drawn rcnet, 210 x 226 um (47,477 um2), gives the same bench 0 um, 0.58% and 1.71%, its elements' p/n mismatch from the extracted port admittances is 0.014% at worst (limit 0.1%), and its worst summing node has 96.7 fF of wiring against the budget of 100 fF (doc/layout.rst). In BIAS each OTA's driver is diode-connected, and an lvt switch on clamp holds each cmfb's sense node at vcm, so the common-mode loop is open and cmo holds its RUN value until the clamps release. The fast charge of the vbp line switches in a diode of twice the reference's width beside its extra 80 uA, so the line slews three times faster and stops at its own level, and it ends 300 ns before the clamps release. In power-down no device holds the fold nodes at vdd, so the lvt fold cascodes no longer carry the whole supply, and the powered-down current fell from 1.48 uA to 0.30 uA at ff.
+The drawn ota with its cmfb passes DRC and LVS and holds its rows under `signoff run signoff/ota.toml`: 286 x 84 um (24,028 um2), 2,870 fF of extracted wiring, and a common-mode phase margin of 63.8 to 74.6 degrees over the three corners as an integrator with the filter's resistors, capacitors and load. Every matched group is common-centroid about the cell's axis with dummies at its ends, so the project's matching bench reads every centroid offset as 0 um from the GDS, and the largest p/n difference of a differential net's wiring is 1.26% in total and 1.40% to any one net (limits 0.1 um and 2%). The drawn rcnet, 210 x 226 um (47,477 um2), gives the same bench 0 um, 0.58% and 1.71%, its elements' p/n mismatch from the extracted port admittances is 0.014% at worst (limit 0.1%), and its worst summing node has 96.7 fF of wiring against the budget of 100 fF (doc/layout.rst). In BIAS each OTA's driver is diode-connected, and an lvt switch on clamp holds each cmfb's sense node at vcm, so the common-mode loop is open and cmo holds its RUN value until the clamps release. The fast charge of the vbp line switches in a diode of twice the reference's width beside its extra 80 uA, so the line slews three times faster and stops at its own level, and it ends 300 ns before the clamps release. In power-down no device holds the fold nodes at vdd, so the lvt fold cascodes no longer carry the whole supply, and the powered-down current at ff fell from 1.48 uA to the 0.30 uA of the table.
 
 The integrator network's resistors are strings of one 0.69 x 3.52 um res_high_po unit, four in parallel for R1, R3 and R4, and R2 is six 5.73 x 29.68 um strips a half, so the kit's combined and per-device models agree within 0.58% on each unit at tt (records/resistors.toml, signoff sim on commit 05f84c3, extracted rcnet) and Q rises with heat where f0 falls (design review D8).
 
