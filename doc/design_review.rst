@@ -208,10 +208,10 @@ The landed macro was signed off again in a fresh clone, and its netlists, layout
      - R1, R3 and R4 are strings of one 0.69 x 3.52 um unit, four in parallel, whose two models agree within 0.3% at tt, and R2 is 5.73 um strips that drift with the body, so Q rises where f0 falls (two of 91.45 um on the schematic, six of 29.68 um once drawn, whose added heads the shorter bodies take back). Rows stay signed off on the combined models
      - ac bench in CI at nine points (row f3db), and ``make records-resistors``, which records f3db at the nine points and HD3 at three corners with the per-device models (rows unit_models, f3db_models and hd3_perdevice met, f3db_perdevice missed at ss and ff and listed in signoff/pending)
    * - D9
-     - Documents gave wake_vcm_pin without the wake bench's 20 pF at the vcm pin, and idd_pd without saying the sequencer's cell netlists lack junction and wiring capacitance
+     - Documents gave wake_vcm_pin without the bench's 20 pF at the pin, and idd_pd without saying the sequencer's cell netlists lack junction and wiring capacitance
      - costs a user's margin
-     - Both conditions stated beside the figures
-     - README, datasheet
+     - Both conditions stated
+     - wake and supply benches in CI; README, datasheet
 
 Review of the layout plan
 -------------------------

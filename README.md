@@ -93,7 +93,7 @@ Run the tests (the command that CI runs):
 
     make test
 
-`make all` netlists the xschem cells, synthesises, places and routes the sequencer, fits the sizing tables and draws the ota and rcnet (`make layout`, into build/layout). `make model` runs the model bench at tt into build/sim/model_tt, and `make model-plots` draws doc/model_sndr.png and doc/model_im3.png from it. `make seq-bench` compiles and runs the sequencer's testbench and prints its two counts. `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs, and `make records-resistors` records f3db and HD3 with the kit's per-device resistor models (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on every configuration side by side and prints signoff/pending. Its last run took 25 minutes on 8 cores (1513 s in a fresh clone of commit 05f84c3 with an empty HOME), most of it the macro's fourteen transients with the extracted ota and rcnet, which ran in two waves of seven at 457 to 802 s each. The sequencer's flow takes 65 to 70 s of the build on two threads, and the model bench about 2.5 minutes at tt. With the flow's default of every core, its global placement alone took 24 s, against 1 s on one or two threads.
+`make all` netlists the xschem cells, synthesises, places and routes the sequencer, fits the sizing tables and draws the ota and rcnet (`make layout`, into build/layout). `make model` runs the model bench at tt into build/sim/model_tt, and `make model-plots` draws doc/model_sndr.png and doc/model_im3.png from it. `make seq-bench` compiles and runs the sequencer's testbench and prints its two counts. `make signoff` runs every configuration in signoff/. `make records` reruns the recorded cases of the design review, the crossings and the mismatch runs, and `make records-resistors` records f3db and HD3 with the kit's per-device resistor models (doc/records.rst). `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on every configuration side by side and prints signoff/pending. Its last run took 33 minutes on 8 cores (1969 s in a fresh clone of commit d3b0693 with an empty HOME, against 1513 s on commit 05f84c3 with the same circuits), over the 30 minutes aimed at. Most of it is the macro's fourteen transients with the extracted ota and rcnet, which ran in two waves of seven at about 611 to 1021 s each, from the times of the first and last files in their run folders. The sequencer's flow takes 65 to 70 s of the build on two threads, and the model bench about 2.5 minutes at tt. With the flow's default of every core, its global placement alone took 24 s, against 1 s on one or two threads.
 
 ## Layout of the project
 
